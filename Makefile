@@ -1,6 +1,6 @@
 # DEMICA build, benches and checks
 
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias ota bitblock comparator ladder clockgen
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
@@ -12,11 +12,13 @@ all: netlists cosim convert
 
 netlists: $(NETLISTS)
 
-# xschem needs a .xschem folder in HOME, and undo in memory so that parallel runs do not collide
+# xschem needs a .xschem folder in HOME, and undo in memory so that parallel runs do not collide.
+# The bit block's ota symbol is found through the library path, and a missing symbol fails the build.
 build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< >$@.log 2>&1
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath cells)' -o $(abspath $(@D)) $< >$@.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $@.log; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "symbol missing in $*"; rm -f $@; exit 1; }
 
 cosim: build/sequencer.vvp
 
