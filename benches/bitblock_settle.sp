@@ -84,13 +84,17 @@ foreach stretch 0 5u
   meas tran cycle1 find residue at=$&tcycle1
   meas tran gain1 find residue at=$&tgain1
   meas tran gain2 find residue at=$&tgain2
+  let step_cycle1 = cycle1 - idle
+  let step_gain2 = gain2 - gain1
   if ext eq 0
-    let short_cycle1 = cycle1
-    let short_gain2 = gain2
-    let step_cycle1 = cycle1 - idle
-    let step_gain2 = gain2 - gain1
+    set short_cycle1 = $&cycle1
+    set short_gain2 = $&gain2
   end
 end
+
+* a new transient hides the vectors of the last one, so the short run's values are variables
+let short_cycle1 = $short_cycle1
+let short_gain2 = $short_gain2
 
 let error_cycle1 = 100*abs((short_cycle1 - cycle1)/step_cycle1)
 let error_gain2 = 100*abs((short_gain2 - gain2)/step_gain2)

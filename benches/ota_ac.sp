@@ -21,7 +21,7 @@ Rph2b ph2b_source ph2_b 100
 
 * gain-2 configuration, beta about 0.45
 XB1 avdd 0 pd vbn1 vbp1 bias
-XO1 avdd 0 pd vbn1 vbp1 vcm ph1 ph1_b ph2 ph2_b in1n in1p out1p out1n ota
+XO1 avdd 0 pd vbn1 vbp1 vcm ph1 ph1_b ph2 ph2_b in1p in1n out1p out1n ota
 Vinj1p in1p top1n dc 0 ac 0
 Vinj1n in1n top1p dc 0 ac 0
 Iinj1p 0 in1p dc 0 ac 0
@@ -40,12 +40,16 @@ XCL1P out1p 0 cap_cmim w=14u l=14u m=1
 XCL1N out1n 0 cap_cmim w=14u l=14u m=1
 Icm1p 0 out1p dc 0 ac 0
 Icm1n 0 out1n dc 0 ac 0
-Vhold1 hold1 0 0.3
+Rsense1p out1p sense1 1G
+Rsense1n out1n sense1 1G
+Csense1 sense1 0 1m
+Ehold1 track1 0 sense1 0 1
+Vhold1 hold1 track1 dc -0.1 ac 0
 Rhold1 hold1 xo1.vcmfb 1G
 
 * cycle-1 configuration, both capacitors in feedback, beta about 0.9
 XB2 avdd 0 pd vbn2 vbp2 bias
-XO2 avdd 0 pd vbn2 vbp2 vcm ph1 ph1_b ph2 ph2_b in2n in2p out2p out2n ota
+XO2 avdd 0 pd vbn2 vbp2 vcm ph1 ph1_b ph2 ph2_b in2p in2n out2p out2n ota
 Vinj2p in2p top2n dc 0 ac 0
 Vinj2n in2n top2p dc 0 ac 0
 Iinj2p 0 in2p dc 0 ac 0
@@ -62,25 +66,32 @@ XCT2NA out2n vcm cap_cmim w=23u l=23u m=1
 XCT2NB out2n vcm cap_cmim w=23u l=23u m=1
 XCL2P out2p 0 cap_cmim w=14u l=14u m=1
 XCL2N out2n 0 cap_cmim w=14u l=14u m=1
-Vhold2 hold2 0 0.3
+Rsense2p out2p sense2 1G
+Rsense2n out2n sense2 1G
+Csense2 sense2 0 1m
+Ehold2 track2 0 sense2 0 1
+Vhold2 hold2 track2 dc -0.1 ac 0
 Rhold2 hold2 xo2.vcmfb 1G
 
 .control
 set num_threads=1
-save out1p out1n out2p out2n xo1.vcmfb xo2.vcmfb top1p top1n
+save out1p out1n out2p out2n xo1.vcmfb xo2.vcmfb top1p top1n in1n in2n vinj1n#branch vinj2n#branch
 tran 1n 10.3u
-meas tran hold1 find v(xo1.vcmfb) at=10.3u
-meas tran hold2 find v(xo2.vcmfb) at=10.3u
-meas tran settled_cm1 find v(out1p) at=10.3u
-meas tran settled_cm2 find v(out2p) at=10.3u
+meas tran cmfb1 find v(xo1.vcmfb) at=10.3u
+meas tran cmfb2 find v(xo2.vcmfb) at=10.3u
+meas tran outcm1 find v(out1p) at=10.3u
+meas tran outcm2 find v(out2p) at=10.3u
+let hold1 = cmfb1 - outcm1
+let hold2 = cmfb2 - outcm2
+set settled_cm1 = $&outcm1
 alter vhold1 dc = $&hold1
 alter vhold2 dc = $&hold2
 
 * Tian injection at the OTA inputs, differential
-alter vinj1p acmag = 1
-alter vinj1n acmag = -1
-alter vinj2p acmag = 1
-alter vinj2n acmag = -1
+alter vinj1p acmag = -1
+alter vinj1n acmag = 1
+alter vinj2p acmag = -1
+alter vinj2n acmag = 1
 ac dec 20 0.01 1g
 let v1a = v(in1n)
 let i1a = i(vinj1n)
@@ -120,6 +131,15 @@ if pm2 < pm1
   let pm_worst = pm2
 end
 let fu = unity/1e6
+let cross1_mhz = cross1/1e6
+let cross2_mhz = cross2/1e6
+set gain_at_dc = $&gain_at_dc
+set pm1 = $&pm1
+set pm2 = $&pm2
+set pm_worst = $&pm_worst
+set fu = $&fu
+set cross1 = $&cross1_mhz
+set cross2 = $&cross2_mhz
 alter iinj1p acmag = 0
 alter iinj1n acmag = 0
 alter iinj2p acmag = 0
@@ -136,6 +156,7 @@ alter icm1p acmag = 1
 alter icm1n acmag = 1
 ac dec 20 1 1g
 let beta_cm = v(xo1.vcmfb) / ((v(out1p) + v(out1n)) / 2)
+print mag(ac3.forward_cm)[0] mag(beta_cm)[0] mag(ac3.forward_cm)[100] mag(beta_cm)[100]
 let loop_cm = -ac3.forward_cm * beta_cm
 let loop_cm_db = db(loop_cm)
 let loop_cm_deg = 180/pi*cph(loop_cm)
@@ -143,18 +164,21 @@ meas ac gain_cm find loop_cm_db at=1
 meas ac cross_cm when loop_cm_db=0
 meas ac phase_cm find loop_cm_deg at=cross_cm
 let pm_cm = 180 + phase_cm
+set gain_cm = $&gain_cm
+set cross_cm = $&cross_cm
+set pm_cm = $&pm_cm
 
-echo "dc_gain_db = $&gain_at_dc"
-echo "pm_gain2_deg = $&pm1"
-echo "pm_cycle1_deg = $&pm2"
-echo "phase_margin_deg = $&pm_worst"
-echo "unity_mhz = $&fu"
-echo "crossover_gain2_mhz = $&cross1"
-echo "crossover_cycle1_mhz = $&cross2"
-echo "cmfb_loop_gain_db = $&gain_cm"
-echo "cmfb_crossover_hz = $&cross_cm"
-echo "cmfb_phase_margin_deg = $&pm_cm"
-echo "output_cm_v = $&settled_cm1"
+echo "dc_gain_db = $gain_at_dc"
+echo "pm_gain2_deg = $pm1"
+echo "pm_cycle1_deg = $pm2"
+echo "phase_margin_deg = $pm_worst"
+echo "unity_mhz = $fu"
+echo "crossover_gain2_mhz = $cross1"
+echo "crossover_cycle1_mhz = $cross2"
+echo "cmfb_loop_gain_db = $gain_cm"
+echo "cmfb_crossover_hz = $cross_cm"
+echo "cmfb_phase_margin_deg = $pm_cm"
+echo "output_cm_v = $settled_cm1"
 .endc
 
 .end

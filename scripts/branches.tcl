@@ -1,0 +1,72 @@
+# Device drain currents above a floor, from an ngspice "show all : ids" listing
+
+proc read_branches {path} {
+    if {![file readable $path]} {
+        error "cannot read the device listing $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set currents {}
+    set kind ""
+    set names {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        set key [lindex $words 0]
+        if {[string match *: $key] && [llength $words] > 1} {
+            set kind [string trimright $key :]
+            set names {}
+        } elseif {$key eq "device"} {
+            set names [lrange $words 1 end]
+        } elseif {$key eq "ids"} {
+            set values [lrange $words 1 end]
+            if {[llength $values] != [llength $names]} {
+                error "ids line with [llength $values] values for [llength $names] devices: $line"
+            }
+            foreach name $names value $values {
+                if {![string is double -strict $value]} {
+                    # sources carry no drain current
+                    if {$kind eq "Vsource" || $kind eq "Isource"} continue
+                    error "device $name has no numeric ids: $value"
+                }
+                dict set currents $name $value
+            }
+        }
+    }
+    if {[dict size $currents] == 0} {
+        error "no device currents in $path"
+    }
+    return $currents
+}
+
+proc branches_over {currents floor} {
+    set rows {}
+    dict for {name value} $currents {
+        if {abs($value) > $floor} {
+            lappend rows [list $name $value]
+        }
+    }
+    return [lsort -decreasing -command {apply {{a b} {
+        expr {abs([lindex $a 1]) < abs([lindex $b 1]) ? -1 : abs([lindex $a 1]) > abs([lindex $b 1]) ? 1 : 0}
+    }}} $rows]
+}
+
+proc main {argv} {
+    set path [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $::env(SIGNOFF_DIR) branches.txt]}]
+    if {[catch {read_branches $path} currents]} {
+        puts stderr "branches: $currents"
+        exit 1
+    }
+    set rows [branches_over $currents 10e-9]
+    foreach row $rows {
+        puts [format "branch %s %.1f nA" [lindex $row 0] [expr {1e9 * [lindex $row 1]}]]
+    }
+    puts "devices_read = [dict size $currents]"
+    puts "branches_over_10na = [llength $rows]"
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    main $argv
+}
