@@ -19,6 +19,11 @@ Rph1b ph1b_source ph1_b 100
 Rph2 ph2_source ph2 100
 Rph2b ph2b_source ph2_b 100
 
+* The CMFB gate node of each OTA is held at its settled level, relative to the
+* output common mode, through 10 MOhm. Junction leakage at 70 C is about 1 nA
+* there, which 1 GOhm would turn into a wrong operating point. For the AC runs
+* the output sense is frozen by a long time constant.
+
 * gain-2 configuration, beta about 0.45
 XB1 avdd 0 pd vbn1 vbp1 bias
 XO1 avdd 0 pd vbn1 vbp1 vcm ph1 ph1_b ph2 ph2_b in1p in1n out1p out1n ota
@@ -30,8 +35,10 @@ XCF1P top1p out1p cap_cmim w=23u l=23u m=1
 XCI1P top1p vcm cap_cmim w=23u l=23u m=1
 XCF1N top1n out1n cap_cmim w=23u l=23u m=1
 XCI1N top1n vcm cap_cmim w=23u l=23u m=1
-RDC1P out1p top1p 1G
-RDC1N out1n top1n 1G
+* DC feedback for the top plates. With 1 GOhm, input leakage at 70 C pulled the
+* input common mode away, so 10 MOhm is used, which leaves beta unchanged above 20 kHz.
+RDC1P out1p top1p 10Meg
+RDC1N out1n top1n 10Meg
 XCT1PA out1p vcm cap_cmim w=23u l=23u m=1
 XCT1PB out1p vcm cap_cmim w=23u l=23u m=1
 XCT1NA out1n vcm cap_cmim w=23u l=23u m=1
@@ -40,12 +47,12 @@ XCL1P out1p 0 cap_cmim w=14u l=14u m=1
 XCL1N out1n 0 cap_cmim w=14u l=14u m=1
 Icm1p 0 out1p dc 0 ac 0
 Icm1n 0 out1n dc 0 ac 0
-Rsense1p out1p sense1 1G
-Rsense1n out1n sense1 1G
-Csense1 sense1 0 1m
+Rsense1p out1p sense1 1k
+Rsense1n out1n sense1 1k
+Csense1 sense1 0 1p
 Ehold1 track1 0 sense1 0 1
 Vhold1 hold1 track1 dc -0.1 ac 0
-Rhold1 hold1 xo1.vcmfb 1G
+Rhold1 hold1 xo1.vcmfb 10Meg
 
 * cycle-1 configuration, both capacitors in feedback, beta about 0.9
 XB2 avdd 0 pd vbn2 vbp2 bias
@@ -58,20 +65,20 @@ XCF2PA top2p out2p cap_cmim w=23u l=23u m=1
 XCF2PB top2p out2p cap_cmim w=23u l=23u m=1
 XCF2NA top2n out2n cap_cmim w=23u l=23u m=1
 XCF2NB top2n out2n cap_cmim w=23u l=23u m=1
-RDC2P out2p top2p 1G
-RDC2N out2n top2n 1G
+RDC2P out2p top2p 10Meg
+RDC2N out2n top2n 10Meg
 XCT2PA out2p vcm cap_cmim w=23u l=23u m=1
 XCT2PB out2p vcm cap_cmim w=23u l=23u m=1
 XCT2NA out2n vcm cap_cmim w=23u l=23u m=1
 XCT2NB out2n vcm cap_cmim w=23u l=23u m=1
 XCL2P out2p 0 cap_cmim w=14u l=14u m=1
 XCL2N out2n 0 cap_cmim w=14u l=14u m=1
-Rsense2p out2p sense2 1G
-Rsense2n out2n sense2 1G
-Csense2 sense2 0 1m
+Rsense2p out2p sense2 1k
+Rsense2n out2n sense2 1k
+Csense2 sense2 0 1p
 Ehold2 track2 0 sense2 0 1
 Vhold2 hold2 track2 dc -0.1 ac 0
-Rhold2 hold2 xo2.vcmfb 1G
+Rhold2 hold2 xo2.vcmfb 10Meg
 
 .control
 set num_threads=1
@@ -84,6 +91,12 @@ meas tran outcm2 find v(out2p) at=10.3u
 let hold1 = cmfb1 - outcm1
 let hold2 = cmfb2 - outcm2
 set settled_cm1 = $&outcm1
+alter rsense1p = 1G
+alter rsense1n = 1G
+alter csense1 = 1m
+alter rsense2p = 1G
+alter rsense2n = 1G
+alter csense2 = 1m
 alter vhold1 dc = $&hold1
 alter vhold2 dc = $&hold2
 
@@ -145,23 +158,24 @@ alter iinj1n acmag = 0
 alter iinj2p acmag = 0
 alter iinj2n acmag = 0
 
-* common-mode loop, broken at the CMFB gate node, which only capacitors drive
+* Common-mode loop, broken at the CMFB gate node, which only capacitors drive.
+* Below about 100 kHz the bench's 10 MOhm paths close the loop, so the
+* crossover is taken at the last falling crossing.
 alter rhold1 = 1m
 alter vhold1 acmag = 1
 ac dec 20 1 1g
 let forward_cm = (v(out1p) + v(out1n)) / 2
-alter rhold1 = 1G
+alter rhold1 = 10Meg
 alter vhold1 acmag = 0
 alter icm1p acmag = 1
 alter icm1n acmag = 1
 ac dec 20 1 1g
 let beta_cm = v(xo1.vcmfb) / ((v(out1p) + v(out1n)) / 2)
-print mag(ac3.forward_cm)[0] mag(beta_cm)[0] mag(ac3.forward_cm)[100] mag(beta_cm)[100]
 let loop_cm = -ac3.forward_cm * beta_cm
 let loop_cm_db = db(loop_cm)
 let loop_cm_deg = 180/pi*cph(loop_cm)
-meas ac gain_cm find loop_cm_db at=1
-meas ac cross_cm when loop_cm_db=0
+meas ac gain_cm find loop_cm_db at=100k
+meas ac cross_cm when loop_cm_db=0 fall=last
 meas ac phase_cm find loop_cm_deg at=cross_cm
 let pm_cm = 180 + phase_cm
 set gain_cm = $&gain_cm
@@ -175,7 +189,7 @@ echo "phase_margin_deg = $pm_worst"
 echo "unity_mhz = $fu"
 echo "crossover_gain2_mhz = $cross1"
 echo "crossover_cycle1_mhz = $cross2"
-echo "cmfb_loop_gain_db = $gain_cm"
+echo "cmfb_loop_gain_100khz_db = $gain_cm"
 echo "cmfb_crossover_hz = $cross_cm"
 echo "cmfb_phase_margin_deg = $pm_cm"
 echo "output_cm_v = $settled_cm1"

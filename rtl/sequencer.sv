@@ -30,13 +30,13 @@ module sequencer (
     logic [3:0]         cycle;
     logic signed [10:0] sum;
 
-    logic [3:0] next_cycle;
-    logic       running;
-    logic       decision_up;
-    logic       decision_down;
-    logic       first_digit;
-    logic       later_digit;
-    logic       dac_cycle;
+    logic [3:0]         next_cycle;
+    logic               running;
+    logic               decision_up;
+    logic               decision_down;
+    logic               first_digit;
+    logic               later_digit;
+    logic               dac_cycle;
     logic signed [10:0] digit;
 
     // Wake chain
@@ -54,7 +54,8 @@ module sequencer (
 
     // Cycle counter
     // wake[3] tells that READY will be high after this edge, so every line
-    // below is decoded from the cycle that this edge starts.
+    // below is decoded from the cycle that this edge starts. The counter
+    // stays at 0 until READY, which keeps DONE and the code quiet before it.
     assign running    = wake[3];
     assign next_cycle = (!ready || cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;
 

@@ -36,34 +36,49 @@ proc check_match {pattern text {what text}} {
 }
 
 # Runs a Tcl script in its own tclsh and returns {exit_code stdout stderr}
+# An empty value in environment removes that variable for the run.
 proc run_script {script arguments {environment {}}} {
+    lassign [chan pipe] output_read output_write
     lassign [chan pipe] error_read error_write
-    set saved [array get ::env]
-    array set ::env $environment
+    set saved {}
     foreach {name value} $environment {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
         if {$value eq ""} {
-            unset ::env($name)
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
         }
     }
+
     set status [catch {
-        exec [info nameofexecutable] $script {*}$arguments 2>@ $error_write
-    } output options]
-    array unset ::env
-    array set ::env $saved
+        exec [info nameofexecutable] $script {*}$arguments >@ $output_write 2>@ $error_write
+    } message options]
+
+    # Unsetting the whole env array would cut its link to the process environment
+    foreach {name value} $environment {
+        unset -nocomplain ::env($name)
+    }
+    dict for {name value} $saved {
+        set ::env($name) $value
+    }
+    close $output_write
     close $error_write
-    set errors [read $error_read]
+    set output [string trim [read $output_read]]
+    set errors [string trim [read $error_read]]
+    close $output_read
     close $error_read
 
     set code 0
     if {$status} {
         set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] eq "CHILDSTATUS"} {
-            set code [lindex $error_code 2]
-        } else {
-            error "cannot run $script: $output"
+        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
+            error "cannot run $script: $message"
         }
+        set code [lindex $error_code 2]
     }
-    return [list $code $output [string trim $errors]]
+    return [list $code $output $errors]
 }
 
 foreach file [lsort [glob -nocomplain -directory [file join $root tests] *.test.tcl]] {
