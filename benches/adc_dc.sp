@@ -4,7 +4,7 @@ DEMICA eight DC inputs at one corner
 
 .include "$ROOT/spice/adc_analog.spice"
 .include "$ROOT/spice/demica.spice"
-.model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
+.model sequencer_model d_cosim simulation="ivlng" delay=0.1n sim_args=["$ROOT/build/sequencer.vvp"]
 
 .param tclk=833.333n t0=100n
 .param v1=-0.375 v2=-0.1015 v3=-0.0985 v4=-0.0305 v5=0.0985 v6=0.1015 v7=0.2535 v8=0.375

@@ -5,7 +5,7 @@ DEMICA wake-up, first conversion and active power at one corner
 
 .include "$ROOT/spice/adc_analog.spice"
 .include "$ROOT/spice/demica.spice"
-.model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
+.model sequencer_model d_cosim simulation="ivlng" delay=0.1n sim_args=["$ROOT/build/sequencer.vvp"]
 
 .param tclk=833.333n t0=2.5u tpd={t0+2*tclk-10n}
 

@@ -9,14 +9,12 @@ proc read_branches {path} {
     close $handle
 
     set currents {}
-    set kind ""
     set names {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0} continue
         set key [lindex $words 0]
         if {[string match *: $key] && [llength $words] > 1} {
-            set kind [string trimright $key :]
             set names {}
         } elseif {$key eq "device"} {
             set names [lrange $words 1 end]
@@ -26,9 +24,9 @@ proc read_branches {path} {
                 error "ids line with [llength $values] values for [llength $names] devices: $line"
             }
             foreach name $names value $values {
+                # ngspice prints question marks for a device kind without a drain current
+                if {[regexp {^\?+$} $value]} continue
                 if {![string is double -strict $value]} {
-                    # sources carry no drain current
-                    if {$kind eq "Vsource" || $kind eq "Isource"} continue
                     error "device $name has no numeric ids: $value"
                 }
                 dict set currents $name $value
@@ -54,7 +52,14 @@ proc branches_over {currents floor} {
 }
 
 proc main {argv} {
-    set path [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $::env(SIGNOFF_DIR) branches.txt]}]
+    if {[llength $argv] > 0} {
+        set path [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) branches.txt]
+    } else {
+        puts stderr "branches: no listing given and SIGNOFF_DIR is not set"
+        exit 1
+    }
     if {[catch {read_branches $path} currents]} {
         puts stderr "branches: $currents"
         exit 1
