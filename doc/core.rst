@@ -70,7 +70,12 @@ edge, and ``ph2`` is CLK low less the non-overlap after the falling
 edge. A blank of the same length follows every rising edge, and every
 switch that acts in the amplify state is open during it. That makes
 each change at a rising edge break before make, and covers the delay of
-the sequencer lines, which change just after that edge. The top-plate
+the sequencer lines, which change just after that edge. The blank of the
+top-plate lines (``a_ta``, ``b_ta``, ``clr``) starts at the rising edge
+and that of the bottom-plate lines about 2 ns later, so the OTA input
+is cut off before any bottom plate lets go. Otherwise the injection of
+the bottom-plate switches reaches the OTA input through the amplifying
+pair, and the charge left there is added to the next pair's sample. The top-plate
 lines (``a_tv``, ``b_tv``) open at the falling edge, and the bottom-plate
 lines a few nanoseconds later. The strobe rises a few nanoseconds after
 the falling edge and falls at the next rising edge.

@@ -1,0 +1,155 @@
+Plan review findings
+====================
+
+This page keeps each finding of the plan review beside the fix as it is
+built in the cells, the benches and the sequencer, and the test meant to
+catch it. Figures, and which corners a bench has run at, are kept with the
+sign-off results and the pending list (``make pending``) rather than here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 11 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test
+   * - R1
+     - In power-down the comparator nodes were pulled to VSS while its reset
+       or cross-coupled PMOS stayed on, which draws far more than 1 uA at
+       fast_hot. The SR latch also sat in its forbidden state and could ring
+       when PD was released.
+     - blocks the specification
+     - PD holds the ``comparator`` enable low, so the reset PMOS devices keep
+       the latch and drain nodes at AVDD and the tail is off. These nodes have
+       no pull-downs. A PD clear on the SR latch holds ``out`` low, so
+       ``cmp_hi`` and ``cmp_lo`` are both low.
+     - ``pd_current`` at every corner, whose post script lists each device
+       drain current above 10 nA. ``wakeup`` prints the highest ``cmp_hi``
+       and ``cmp_lo`` levels in power-down and from PD release to the first
+       clock fall, just before the first strobe.
+   * - R2
+     - The leakage budget used the kit's off-current at 27 C. At ff, 70 C
+       and 1.32 V an off NMOS leaks twelve to fifteen times more, so a few
+       tens of um of off width already takes most of the 1 uA, and PMOS loads
+       whose drains park at VSS stand off the whole supply.
+     - blocks the specification
+     - The ``bias`` and the ``ota`` feed their PMOS mirrors, cascodes and
+       loads from ``avdd_on`` through a short-channel PMOS cut (``MCUT``,
+       2 um and 12 um) that is off in power-down. Nodes behind the cut are
+       pulled to a rail. The total off width has not yet been added up
+       against the 40 um budget.
+     - ``pd_current`` at fast_hot.
+   * - R3
+     - The wake-up hold was released by ``run``, which stays low all through
+       power-down, so the hold switches tied the OTA outputs to VCM while PD
+       pulled them to VSS. The host's VCM then gave 0.1 to 1 mA in sleep,
+       which the AVDD current alone does not show.
+     - blocks the specification
+     - The ``clockgen`` decodes idle as smp or not run, and not pd. Every
+       switch line, ``ph1``, ``ph2`` and the strobe are low in power-down, so
+       the hold exists only while PD is low and ``run`` is low.
+     - ``pd_current`` prints the DVDD, VCM, VREFP, VREFN, VINP and VINN
+       currents in power-down beside the AVDD current.
+   * - R4
+     - During the hold, switches outside any OTA loop forced the OTA outputs.
+       A small imbalance drove the first-stage common mode to a rail and left
+       the CMFB capacitors about 0.4 V wrong, so at slow_cold the first cycles
+       after READY ran with a starved input pair, tens of LSB off.
+     - likely miss of first_conversion
+     - In idle ``clr`` and the pair B lines ``b_ta``, ``b_b1o`` and ``b_b2o``
+       close the OTA around the cleared pair B. ``ph1`` and ``ph2`` run from
+       the first edge after PD falls, so the SC CMFB is clocked from then on.
+       No switch ties an OTA output to a fixed voltage.
+     - ``wakeup`` at every corner prints the OTA input and output common
+       modes at ``run`` and at each clock fall of the first conversion. The
+       runs outside sign-off at slow_cold and fast_hot over 10 mismatch seeds
+       and with the CMFB reference moved by +/-20 mV are still to come. The
+       bench has no setting for that shift yet.
+   * - R5
+     - With AVDD at 1.32 V and DVDD at 1.08 V, a PMOS cut device driven from
+       a DVDD level sees 0.24 V of Vsg and leaks about 1.3 uA for 10 um. The
+       named corners tie DVDD to AVDD, so sign-off never sees this case.
+     - risk
+     - PD is buffered again on AVDD in the ``bias``, ``ota``, ``comparator``
+       and ``ladder`` before it reaches a PMOS gate, and the cut devices take
+       that AVDD level. The rule that one regulator feeds AVDD and DVDD is not
+       yet written in any project document.
+     - Still to come. ``pd_current`` is to run once outside sign-off at ff
+       and 70 C with AVDD 1.32 V and DVDD 1.08 V, and once with the two
+       swapped.
+   * - R6
+     - With the supplies ramping and PD low nothing resets the sequencer. In
+       d_cosim every flop stays unknown, and in silicon READY can rise while
+       the bias is still starting, so a code converted without bias is marked
+       valid.
+     - risk
+     - PD is the only reset of the ``sequencer``, asynchronous on every flop,
+       and the host must hold PD high while either supply ramps. That host
+       rule has no datasheet to go in yet.
+     - ``wakeup`` ramps the supplies with PD high before releasing it.
+       ``sequencer_reset``, which applies PD from time zero in Icarus, is
+       still to come.
+   * - R7
+     - Phase margin was budgeted at beta 0.45 into 2.1 pF, while the real
+       gain-2 load is about 2.7 pF. In cycle 1 both capacitors are in
+       feedback, beta is about 0.9 and the margin falls to about 45 degrees,
+       and no bench measured that configuration.
+     - likely miss of ota_phase_margin
+     - The OTA is budgeted at 60 degrees in both configurations. Its second
+       stage runs 44 uA a side with a fixed Miller capacitor of 34 by 34 um
+       and a nulling resistor, so the compensation does not change with the
+       cycle.
+     - ``ota_ac`` at every corner prints the margin of the gain-2 loop and of
+       the cycle-1 loop, and reports the worse as ``phase_margin_deg``.
+   * - R8
+     - Settling was budgeted as a single pole, with a slew figure that did
+       not agree with the unity-gain frequency. Second-order settling at 56
+       to 60 degrees takes about 200 ns at typical and 300 ns at slow_cold,
+       which with the old slew figure overran the 405 ns window.
+     - likely miss of residue_settling
+     - Settling is budgeted as second order for the largest step, 0.2 V a
+       side including the cycle-1 step, with the Miller capacitor of R7.
+     - ``bitblock_settle`` at every corner compares the cycle-1 step and the
+       largest gain-2 step with the same cycles stretched by 5 us, and reports
+       the worse error as ``settle_error_pct``.
+   * - R9
+     - 80 dB of gain at typical leaves nothing to spare at fast_hot, where the
+       bias current is 1.3 to 1.4 times higher and the output resistance
+       falls with it. Fast and hot at 1.08 V, the second-stage load also
+       leaves saturation near a 0.8 V output.
+     - likely miss of ota_dc_gain
+     - Gain is budgeted at fast_hot, 80 dB there and 86 dB at typical. The
+       second-stage load (``MLP``, ``MLN``, 79.2 by 1 um at 44 uA) is sized
+       for an overdrive near 0.14 V at fast_hot.
+     - ``ota_ac`` at fast_hot prints ``dc_gain_db``. A ``bitblock_dc`` run
+       outside sign-off at ff, 70 C and 1.08 V, comparing the virtual-ground
+       error at +/-0.4 V residue with that at zero, is still to come, and the
+       bench does not print that error yet.
+   * - R10
+     - No phase stores the OTA offset, so the converter digitises the input
+       plus about 3.3 times the offset. With about 2 mV sigma, end inputs
+       10 mV inside full scale clip on about one die in ten, while the nominal
+       run still passes.
+     - likely miss on silicon
+     - The OTA input pair is 40 by 1 um a side, for an offset budget of
+       1.5 mV sigma and 15 mV input-referred at 3 sigma. ``adc_dc`` puts its
+       end inputs at +/-0.375 V. The offset is to be stated in the datasheet,
+       which does not exist yet.
+     - ``bitblock_dc`` prints the residue at zero input as
+       ``residue_zero_mv``, about 2.2 times the OTA offset. The make target
+       that runs ``adc_dc`` over 5 to 10 mismatch seeds at typical and
+       slow_cold, keeping the end codes and the worst error, is still to come.
+   * - R11
+     - The wake-up margin was taken as 0.87 us. With PD falling just after a
+       clock edge, READY comes at 4.17 us and the first code at 14.17 us,
+       only 33 ns inside the limit.
+     - risk
+     - A five-flop wake chain in the ``sequencer`` raises READY and ``run``
+       on the fifth edge after PD falls, and DONE rises on the twelfth edge
+       after that with no extra register stage.
+     - ``wakeup`` prints ``ready_us`` and ``first_code_us`` with PD falling
+       10 ns before an edge. ``sequencer_bench``, which checks both edges
+       exactly, and a ``wakeup`` run with PD falling just after an edge are
+       still to come.
