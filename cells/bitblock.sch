@@ -50,8 +50,9 @@ C {ipin.sym} -800 -360 0 0 {name=p43 lab=b_mid}
 C {ipin.sym} -800 -340 0 0 {name=p44 lab=b_mid_b}
 C {ipin.sym} -800 -320 0 0 {name=p45 lab=clr}
 C {ipin.sym} -800 -300 0 0 {name=p46 lab=clr_b}
-C {opin.sym} -800 -280 0 0 {name=p47 lab=outp}
-C {opin.sym} -800 -260 0 0 {name=p48 lab=outn}
+C {ipin.sym} -800 -280 0 0 {name=p47 lab=eq}
+C {opin.sym} -800 -260 0 0 {name=p48 lab=outp}
+C {opin.sym} -800 -240 0 0 {name=p49 lab=outn}
 T {Bit block: two pairs of equal capacitors a side around one OTA. p side top plates reach the OTA inn, bottom plates outp.} -800 -1300 0 0 0.2 0.2 {}
 C {ota.sym} 0 -1200 0 0 {name=x1}
 C {lab_pin.sym} -80 -1330 0 0 {name=l49 sig_type=std_logic lab=avdd}
@@ -562,3 +563,10 @@ C {lab_pin.sym} 4820 1670 0 1 {name=l435 sig_type=std_logic lab=ota_inp}
 C {lab_pin.sym} 4780 1700 0 0 {name=l436 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 4820 1730 0 1 {name=l437 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4820 1700 0 1 {name=l438 sig_type=std_logic lab=vss}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MEQ l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l439 sig_type=std_logic lab=ota_inn}
+C {lab_pin.sym} -20 2000 0 0 {name=l440 sig_type=std_logic lab=eq}
+C {lab_pin.sym} 20 2030 0 1 {name=l441 sig_type=std_logic lab=ota_inp}
+C {lab_pin.sym} 20 2000 0 1 {name=l442 sig_type=std_logic lab=vss}
+T {equaliser, 4 um for about 1 kOhm at the input common mode so that 200 fF settles in the 4 ns pulse} 60 2040 0 0 0.2 0.2 {}
