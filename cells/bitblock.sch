@@ -569,4 +569,4 @@ C {lab_pin.sym} 20 1970 0 1 {name=l439 sig_type=std_logic lab=ota_inn}
 C {lab_pin.sym} -20 2000 0 0 {name=l440 sig_type=std_logic lab=eq}
 C {lab_pin.sym} 20 2030 0 1 {name=l441 sig_type=std_logic lab=ota_inp}
 C {lab_pin.sym} 20 2000 0 1 {name=l442 sig_type=std_logic lab=vss}
-T {equaliser, 4 um for about 1 kOhm at the input common mode so that 200 fF settles in the 4 ns pulse} 60 2040 0 0 0.2 0.2 {}
+T {equaliser, 4 um for about 1 kOhm at the input common mode so that 200 fF settles in the 5 ns pulse} 60 2040 0 0 0.2 0.2 {}

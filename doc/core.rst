@@ -23,9 +23,9 @@ clockgen     dvdd vss pd clk run smp xfer sel_a dac_up dac_dn ph1 ph1_b ph2 ph2_
              a_tv a_tv_b a_ta a_ta_b a_b1o a_b1o_b a_b2o a_b2o_b a_bi a_bi_b
              a_up a_up_b a_dn a_dn_b a_mid a_mid_b
              b_tv b_tv_b b_ta b_ta_b b_b1o b_b1o_b b_b2o b_b2o_b
-             b_up b_up_b b_dn b_dn_b b_mid b_mid_b clr clr_b
+             b_up b_up_b b_dn b_dn_b b_mid b_mid_b clr clr_b eq
 bitblock     avdd vss pd vbn vbp vcm vrefp vrefn vinp vinn ph1 ph1_b ph2 ph2_b
-             (the 31 switch lines of clockgen from a_tv to clr_b, in the same order) outp outn
+             (the 32 switch lines of clockgen from a_tv to eq, in the same order) outp outn
 ============ =====================================================================================
 
 ``pd`` is high in power-down and comes from the DVDD domain. Every AVDD
@@ -62,6 +62,7 @@ a_dn   pair A second bottom plate to VREFN (n side VREFP)
 a_mid  pair A second bottom plate to VCM
 b_*    the same for pair B, which has no input gates
 clr    OTA input to its own output, each side
+eq     OTA inputs to each other (equaliser)
 ====== =======================================================
 
 The clock generator forms two non-overlapping phases from CLK. ``ph1``
@@ -73,12 +74,15 @@ each change at a rising edge break before make, and covers the delay of
 the sequencer lines, which change just after that edge. The blank of the
 top-plate lines (``a_ta``, ``b_ta``, ``clr``) starts at the rising edge
 and that of the bottom-plate lines about 2 ns later, so the OTA input
-is cut off before any bottom plate lets go. Otherwise the injection of
-the bottom-plate switches reaches the OTA input through the amplifying
-pair, and the charge left there is added to the next pair's sample. The top-plate
+is cut off before any bottom plate lets go. Inside the blank ``eq``
+shorts the two OTA inputs for about 5 ns, so whatever differential charge
+the opening switches left there is gone before the next pair's top plates
+close. Otherwise that charge is added to the next pair's sample. The top-plate
 lines (``a_tv``, ``b_tv``) open at the falling edge, and the bottom-plate
 lines a few nanoseconds later. The strobe rises a few nanoseconds after
-the falling edge and falls at the next rising edge.
+the falling edge and falls about 2 ns after the next rising edge, once the
+top-plate lines are open, so the comparators' reset kick does not reach
+the charge held on the OTA input.
 
 With ``idle = (smp or not run) and not pd``, ``amp_a = run and sel_a and
 not smp`` and ``amp_b = run and not sel_a and not smp``:
@@ -102,6 +106,7 @@ b_up   amp_b and dac_up and not blank
 b_dn   amp_b and dac_dn and not blank
 b_mid  amp_b and not dac_up and not dac_dn and not blank
 clr    idle and not blank
+eq     late blank, for about 5 ns from its start
 ====== ================================================================
 
 Every line is low in power-down, and so are ``ph1``, ``ph2`` and the

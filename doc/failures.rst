@@ -18,12 +18,23 @@ the OTA input through that pair while its top plates were still on the
 input. About 10 mV of differential charge was then left on the OTA input,
 and the next pair took it into its sample when its top plates closed.
 
-The clock generator now has a second blank, ``nbl``, started by the
-delayed clock ``d2`` about 2 ns after the first. The top-plate lines
-(``a_ta``, ``b_ta``, ``clr``) keep the early blank and the bottom-plate
-lines take the late one, so the OTA input is cut off first. In a run of
-``bitblock_dc`` at typical outside sign-off, pair B's cycle-2 output moved
-from 0.39763 V to 0.39998 V for a 0.20002 V input.
+We made three changes to the clock generator, each run in
+``bitblock_dc`` at typical outside sign-off.
+
+1. A second blank, ``nbl``, started by the delayed clock ``d2`` about
+   2 ns after the first. The top-plate lines (``a_ta``, ``b_ta``, ``clr``)
+   keep the early blank and the bottom-plate lines take the late one.
+   Pair B's cycle-2 output for a 0.20002 V input moved from 0.39763 V to
+   0.39998 V, but the sign-off run then gave 0.18 % for pair A. About
+   3 mV was still left on the OTA input, from the top-plate switches
+   opening and from the comparators' reset kick at the same edge.
+2. The strobe falls on ``d2n`` instead of the clock, so the comparators
+   reset after the top-plate lines open. The kick was gone, but the
+   top-plate switches alone still left about 5 mV.
+3. An equaliser line ``eq``, high for about 5 ns inside the late blank,
+   shorts the two OTA inputs through a 4 um NMOS. The OTA input is then
+   within 1 uV at the end of the blank, and pair B gave 2.0011 and pair A
+   2.0006 in single-point gains.
 
 Branch report stopped on resistors
 ----------------------------------
