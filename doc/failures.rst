@@ -44,3 +44,12 @@ and stopped on the resistors and sources, whose currents ngspice prints as
 question marks, so a listing of the whole core gave no report. Values made
 of question marks are now left out, and any other value that is not a
 number is still an error.
+
+Branch report lost devices
+--------------------------
+
+The first ``pd_current`` run of the whole core reported 78 devices read
+out of 544. ngspice cuts long device names to its column width, so many
+transistors printed the same name, and the script kept one current per
+name. It now keeps every device, and a test with two devices of the same
+printed name holds it there.

@@ -8,6 +8,8 @@ proc read_branches {path} {
     set text [read $handle]
     close $handle
 
+    # ngspice cuts long device names to its column width, so two devices can
+    # print the same name. Keep a list, not a dictionary, to lose neither.
     set currents {}
     set names {}
     foreach line [split $text \n] {
@@ -29,11 +31,11 @@ proc read_branches {path} {
                 if {![string is double -strict $value]} {
                     error "device $name has no numeric ids: $value"
                 }
-                dict set currents $name $value
+                lappend currents [list $name $value]
             }
         }
     }
-    if {[dict size $currents] == 0} {
+    if {[llength $currents] == 0} {
         error "no device currents in $path"
     }
     return $currents
@@ -41,7 +43,8 @@ proc read_branches {path} {
 
 proc branches_over {currents floor} {
     set rows {}
-    dict for {name value} $currents {
+    foreach row $currents {
+        lassign $row name value
         if {abs($value) > $floor} {
             lappend rows [list $name $value]
         }
@@ -68,7 +71,7 @@ proc main {argv} {
     foreach row $rows {
         puts [format "branch %s %.1f nA" [lindex $row 0] [expr {1e9 * [lindex $row 1]}]]
     }
-    puts "devices_read = [dict size $currents]"
+    puts "devices_read = [llength $currents]"
     puts "branches_over_10na = [llength $rows]"
 }
 

@@ -50,6 +50,17 @@ test branches_order_second {
     check_near [lindex [branch_lines $output] 1 1] 50.0 0.05 "smaller branch current"
 }
 
+# Two devices whose names ngspice cut to the same text are both counted
+test branches_same_name {
+    lassign [run_script $branches_script [list [file join $cases branches_same_name.txt]]] code output errors
+    check_equal $code 0 "exit code"
+    set rows [branch_lines $output]
+    check_equal [llength $rows] 2 "branch count"
+    check_near [lindex $rows 0 1] 30.0 0.05 "larger branch current"
+    check_near [lindex $rows 1 1] -25.0 0.05 "smaller branch current"
+    check_match "*devices_read = 3*" $output devices_read
+}
+
 test branches_missing_file {
     check_branches_fail [list [file join $cases no_such_listing.txt]] "*cannot read the device listing*"
 }
