@@ -36,6 +36,22 @@ We made three changes to the clock generator, each run in
    within 1 uV at the end of the blank, and pair B gave 2.0011 and pair A
    2.0006 in single-point gains.
 
+Clock generator lines fought their pull-ups
+-------------------------------------------
+
+The first ``wakeup`` run gave 360 uW of active power against 240 uW, and
+206 uW of it on DVDD. Device currents averaged over two cycles of the
+clock generator showed four gates (``a_b1o``, ``a_b2o``, ``b_b1o`` and
+``b_b2o``) each passing about 68 uA from DVDD to VSS. Each is an AND-OR
+gate of two terms, and its PMOS network had been drawn with the inputs of
+one term in parallel instead of one input of each term, so it was not the
+dual of the NMOS network. Whenever one term was true both networks
+conducted, and the lines were held only by ratio.
+
+The second and third PMOS of each gate swapped their gate inputs. Each
+parallel PMOS pair now holds the two inputs of one term, so the pull-up is
+the complement of the pull-down.
+
 Branch report stopped on resistors
 ----------------------------------
 
