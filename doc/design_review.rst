@@ -74,8 +74,8 @@ sign-off results and the pending list (``make pending``) rather than here.
      - risk
      - PD is buffered again on AVDD in the ``bias``, ``ota``, ``comparator``
        and ``ladder`` before it reaches a PMOS gate, and the cut devices take
-       that AVDD level. The rule that one regulator feeds AVDD and DVDD is not
-       yet written in any project document.
+       that AVDD level. The README states that one regulator feeds AVDD and
+       DVDD.
      - Still to come. ``pd_current`` is to run once outside sign-off at ff
        and 70 C with AVDD 1.32 V and DVDD 1.08 V, and once with the two
        swapped.
@@ -86,8 +86,8 @@ sign-off results and the pending list (``make pending``) rather than here.
        valid.
      - risk
      - PD is the only reset of the ``sequencer``, asynchronous on every flop,
-       and the host must hold PD high while either supply ramps. That host
-       rule has no datasheet to go in yet.
+       and the host must hold PD high while either supply ramps, as the README
+       states.
      - ``wakeup`` ramps the supplies with PD high before releasing it.
        ``sequencer_reset``, which applies PD from time zero in Icarus, is
        still to come.
@@ -135,8 +135,8 @@ sign-off results and the pending list (``make pending``) rather than here.
      - likely miss on silicon
      - The OTA input pair is 40 by 1 um a side, for an offset budget of
        1.5 mV sigma and 15 mV input-referred at 3 sigma. ``adc_dc`` puts its
-       end inputs at +/-0.375 V. The offset is to be stated in the datasheet,
-       which does not exist yet.
+       end inputs at +/-0.375 V. The README states the spread of the
+       residue at zero input from the typical mismatch run.
      - ``bitblock_dc`` prints the residue at zero input as
        ``residue_zero_mv``, about 2.2 times the OTA offset. The make target
        that runs ``adc_dc`` over 5 to 10 mismatch seeds at typical and
