@@ -28,18 +28,34 @@ their tests in `doc/design_review.rst`, and the design faults met so far in
 ## Results
 
 Every figure below comes from the schematic (xschem netlists with estimated wire loads,
-no layout) and names the `signoff sim signoff/demica.toml BENCH --corner CORNER` run that
-made it. Rows that are not met, or not run at every corner yet, are in `signoff/pending`
-with their reasons.
+no layout). Figures at typical, and those of `ota_ac`, `bias_startup`, `bitblock_settle`
+and `pd_current` at every corner, come from `signoff sim signoff/demica.toml BENCH
+--corner CORNER`. The slow_cold and fast_hot figures of `adc_dc` and `wakeup` come from
+the same decks that signoff wrote at typical, run in plain ngspice with the corner's model
+sections, temperature and supplies. `make check` runs every bench at every corner again.
+Rows that are not met, or not built yet, are in `signoff/pending` with their reasons.
 
-| Row | Specification | Figure | Run |
-|---|---|---|---|
-| ota_dc_gain | at least 73 dB | 84.1 dB typical, 83.8 dB slow_cold, 83.1 dB fast_hot | ota_ac, each corner |
-| ota_phase_margin | at least 60 deg | 69.8 deg typical, 69.1 deg slow_cold, 69.3 deg fast_hot (cycle-1 loop, the worse) | ota_ac, each corner |
-| cmfb_phase_margin | at least 45 deg | 74.1 deg typical, 74.7 deg slow_cold, 73.8 deg fast_hot | ota_ac, each corner |
-| bias_startup | at most 1 us | 0.41 us typical, 0.49 us slow_cold, 0.37 us fast_hot | bias_startup, each corner |
-| residue_slope | 2 +/- 0.15 % | 0.054 % typical | bitblock_dc, typical |
-| residue_slope_mismatch | 2 +/- 0.15 % | 0.095 % worst of 10 seeds, typical | bitblock_dc, typical |
+| Row | Specification | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| ota_dc_gain | at least 73 dB | 84.1 dB | 83.8 dB | 83.1 dB | ota_ac |
+| ota_phase_margin | at least 60 deg | 69.8 deg | 69.1 deg | 69.3 deg | ota_ac |
+| cmfb_phase_margin | at least 45 deg | 74.1 deg | 74.7 deg | 73.8 deg | ota_ac |
+| bias_startup | at most 1 us | 0.41 us | 0.49 us | 0.37 us | bias_startup |
+| residue_slope | 2 +/- 0.15 % | 0.054 % | 0.005 % | SLOPE_FH | bitblock_dc |
+| residue_slope_mismatch | 2 +/- 0.15 %, 10 seeds | 0.095 % | 0.047 % | MISM_FH | bitblock_dc |
+| residue_settling | at most 0.05 % | 0.0002 % | 0.0002 % | 0.0001 % | bitblock_settle |
+| convert_typical | at most 2 LSB | 0.71 LSB | | | adc_dc |
+| dc_inputs | at most 2 LSB | 0.71 LSB | 0.48 LSB | 0.71 LSB | adc_dc |
+| ready_time | at most 4.2 us | 3.34 us | 3.34 us | 3.34 us | wakeup |
+| first_conversion | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | wakeup |
+| first_code_time | at most 14.2 us | 13.34 us | 13.34 us | 13.34 us | wakeup |
+| active_power | at most 240 uW | 156.5 uW | | | wakeup |
+| pd_current | at most 1 uA | 0.007 uA | 0.0004 uA | 0.153 uA | pd_current |
+
+At typical the eight DC inputs convert to codes 31, 382, 386, 473, 638, 642, 836 and 992,
+against 32, 382, 386, 473, 638, 642, 836 and 992 for an ideal converter. The OTA's worse
+phase margin is that of the cycle-1 loop (both capacitors in feedback) at every corner.
+Active power at typical is 150 uW on AVDD, 2.5 uW on DVDD and 4 uW from the references.
 
 ## Using the macro
 
