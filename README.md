@@ -41,8 +41,8 @@ Rows that are not met, or not built yet, are in `signoff/pending` with their rea
 | ota_phase_margin | at least 60 deg | 69.8 deg | 69.1 deg | 69.3 deg | ota_ac |
 | cmfb_phase_margin | at least 45 deg | 74.1 deg | 74.7 deg | 73.8 deg | ota_ac |
 | bias_startup | at most 1 us | 0.41 us | 0.49 us | 0.37 us | bias_startup |
-| residue_slope | 2 +/- 0.15 % | 0.054 % | 0.005 % | SLOPE_FH | bitblock_dc |
-| residue_slope_mismatch | 2 +/- 0.15 %, 10 seeds | 0.095 % | 0.047 % | MISM_FH | bitblock_dc |
+| residue_slope | 2 +/- 0.15 % | 0.054 % | 0.005 % | 0.027 % | bitblock_dc |
+| residue_slope_mismatch | 2 +/- 0.15 %, 10 seeds | 0.095 % | 0.047 % | 0.069 % | bitblock_dc |
 | residue_settling | at most 0.05 % | 0.0002 % | 0.0002 % | 0.0001 % | bitblock_settle |
 | convert_typical | at most 2 LSB | 0.71 LSB | | | adc_dc |
 | dc_inputs | at most 2 LSB | 0.71 LSB | 0.48 LSB | 0.71 LSB | adc_dc |
