@@ -28,8 +28,8 @@ their tests in `doc/design_review.rst`, and the design faults met so far in
 ## Results
 
 Every figure below comes from the schematic (xschem netlists with estimated wire loads,
-no layout). Figures at typical, and those of `ota_ac`, `bias_startup`, `bitblock_settle`
-and `pd_current` at every corner, come from `signoff sim signoff/demica.toml BENCH
+no layout). Figures at typical, and those of `ota_ac`, `bias_startup`, `bitblock_dc`,
+`bitblock_settle` and `pd_current` at every corner, come from `signoff sim signoff/demica.toml BENCH
 --corner CORNER`. The slow_cold and fast_hot figures of `adc_dc` and `wakeup` come from
 the same decks that signoff wrote at typical, run in plain ngspice with the corner's model
 sections, temperature and supplies. `make check` runs every bench at every corner again.
