@@ -2,13 +2,14 @@
 
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := bias ota bitblock comparator ladder clockgen
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/demica.toml
 
-.PHONY: all netlists cosim convert check test signoff pending clean
+.PHONY: all netlists cosim layout convert check test signoff pending clean
 
-all: netlists cosim convert
+all: netlists cosim layout convert
 
 netlists: $(NETLISTS)
 
@@ -19,6 +20,14 @@ build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath cells)' -o $(abspath $(@D)) $< >$@.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $@.log; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "symbol missing in $*"; rm -f $@; exit 1; }
+
+layout: build/layout/bitblock.gds
+
+# Magic writes the generated device cells beside the GDS, so it runs in build/layout.
+build/layout/bitblock.gds: layout/core.tcl layout/ota.tcl layout/bitblock.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) >core.log 2>&1 </dev/null
+	@test -s $@ -a -s $(@D)/ota.gds || { echo "Magic wrote no layout"; tail -20 $(@D)/core.log; exit 1; }
 
 cosim: build/sequencer.vvp
 
@@ -32,14 +41,15 @@ convert: netlists cosim
 test:
 	tclsh tests/run.tcl
 
-signoff: netlists cosim
+signoff: netlists cosim layout
 	signoff run $(CONFIG)
+	signoff run signoff/bitblock.toml
 
 pending:
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
-check: netlists cosim test
+check: netlists cosim layout test
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

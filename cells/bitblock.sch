@@ -82,31 +82,6 @@ C {lab_pin.sym} 300 -770 0 0 {name=l68 sig_type=std_logic lab=bot_b1p}
 C {sg13g2_pr/cap_cmim.sym} 450 -800 0 0 {name=Cb2p model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 -830 0 0 {name=l69 sig_type=std_logic lab=top_bp}
 C {lab_pin.sym} 450 -770 0 0 {name=l70 sig_type=std_logic lab=bot_b2p}
-C {sg13g2_pr/cap_cpara.sym} 700 -800 0 0 {name=CW0p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 -830 0 0 {name=l71 sig_type=std_logic lab=top_ap}
-C {lab_pin.sym} 700 -770 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -800 0 0 {name=CW1p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 -830 0 0 {name=l73 sig_type=std_logic lab=top_bp}
-C {lab_pin.sym} 800 -770 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -800 0 0 {name=CW2p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 -830 0 0 {name=l75 sig_type=std_logic lab=bot_a1p}
-C {lab_pin.sym} 900 -770 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -800 0 0 {name=CW3p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 -830 0 0 {name=l77 sig_type=std_logic lab=bot_a2p}
-C {lab_pin.sym} 1000 -770 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -800 0 0 {name=CW4p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 -830 0 0 {name=l79 sig_type=std_logic lab=bot_b1p}
-C {lab_pin.sym} 1100 -770 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 -800 0 0 {name=CW5p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 -830 0 0 {name=l81 sig_type=std_logic lab=bot_b2p}
-C {lab_pin.sym} 1200 -770 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 -800 0 0 {name=CW6p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 -830 0 0 {name=l83 sig_type=std_logic lab=ota_inn}
-C {lab_pin.sym} 1300 -770 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -800 0 0 {name=CW7p model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 -830 0 0 {name=l85 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1400 -770 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {estimated wire loads} 700 -880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MN0p l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l87 sig_type=std_logic lab=top_ap}
 C {lab_pin.sym} -20 -500 0 0 {name=l88 sig_type=std_logic lab=a_tv}
@@ -332,31 +307,6 @@ C {lab_pin.sym} 2700 -770 0 0 {name=l256 sig_type=std_logic lab=bot_b1n}
 C {sg13g2_pr/cap_cmim.sym} 2850 -800 0 0 {name=Cb2n model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2850 -830 0 0 {name=l257 sig_type=std_logic lab=top_bn}
 C {lab_pin.sym} 2850 -770 0 0 {name=l258 sig_type=std_logic lab=bot_b2n}
-C {sg13g2_pr/cap_cpara.sym} 3100 -800 0 0 {name=CW0n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3100 -830 0 0 {name=l259 sig_type=std_logic lab=top_an}
-C {lab_pin.sym} 3100 -770 0 0 {name=l260 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3200 -800 0 0 {name=CW1n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3200 -830 0 0 {name=l261 sig_type=std_logic lab=top_bn}
-C {lab_pin.sym} 3200 -770 0 0 {name=l262 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3300 -800 0 0 {name=CW2n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3300 -830 0 0 {name=l263 sig_type=std_logic lab=bot_a1n}
-C {lab_pin.sym} 3300 -770 0 0 {name=l264 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3400 -800 0 0 {name=CW3n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3400 -830 0 0 {name=l265 sig_type=std_logic lab=bot_a2n}
-C {lab_pin.sym} 3400 -770 0 0 {name=l266 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 -800 0 0 {name=CW4n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3500 -830 0 0 {name=l267 sig_type=std_logic lab=bot_b1n}
-C {lab_pin.sym} 3500 -770 0 0 {name=l268 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3600 -800 0 0 {name=CW5n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3600 -830 0 0 {name=l269 sig_type=std_logic lab=bot_b2n}
-C {lab_pin.sym} 3600 -770 0 0 {name=l270 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3700 -800 0 0 {name=CW6n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3700 -830 0 0 {name=l271 sig_type=std_logic lab=ota_inp}
-C {lab_pin.sym} 3700 -770 0 0 {name=l272 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3800 -800 0 0 {name=CW7n model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3800 -830 0 0 {name=l273 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 3800 -770 0 0 {name=l274 sig_type=std_logic lab=vss}
-T {estimated wire loads} 3100 -880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -500 0 0 {name=MN0n l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -530 0 1 {name=l275 sig_type=std_logic lab=top_an}
 C {lab_pin.sym} 2380 -500 0 0 {name=l276 sig_type=std_logic lab=a_tv}

@@ -343,30 +343,3 @@ C {lab_pin.sym} 760 1970 0 1 {name=l233 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 720 2000 0 0 {name=l234 sig_type=std_logic lab=pdh}
 C {lab_pin.sym} 760 2030 0 1 {name=l235 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 2000 0 1 {name=l236 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 2000 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1060 1970 0 1 {name=l237 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1060 2030 0 1 {name=l238 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1380 2000 0 0 {name=CW2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1380 1970 0 1 {name=l239 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1380 2030 0 1 {name=l240 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 2000 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1700 1970 0 1 {name=l241 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1700 2030 0 1 {name=l242 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 2200 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 2170 0 1 {name=l243 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 100 2230 0 1 {name=l244 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 2200 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 420 2170 0 1 {name=l245 sig_type=std_logic lab=first_p}
-C {lab_pin.sym} 420 2230 0 1 {name=l246 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 740 2200 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 740 2170 0 1 {name=l247 sig_type=std_logic lab=first_n}
-C {lab_pin.sym} 740 2230 0 1 {name=l248 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 2200 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1060 2170 0 1 {name=l249 sig_type=std_logic lab=fold_p}
-C {lab_pin.sym} 1060 2230 0 1 {name=l250 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1380 2200 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1380 2170 0 1 {name=l251 sig_type=std_logic lab=fold_n}
-C {lab_pin.sym} 1380 2230 0 1 {name=l252 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 2200 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1700 2170 0 1 {name=l253 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1700 2230 0 1 {name=l254 sig_type=std_logic lab=vss}
