@@ -49,8 +49,13 @@ pending:
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
+# The drawn core's run is short, so it shares the machine with the long one and prints after it.
 check: netlists cosim layout test
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	signoff run signoff/bitblock.toml -j 2 >build/bitblock.signoff.log 2>&1 & block=$$!; \
+	signoff run $(CONFIG) -j 6; status=$$?; \
+	wait $$block; block_status=$$?; cat build/bitblock.signoff.log; \
+	$(MAKE) --no-print-directory pending; \
+	test $$status = 0 -a $$block_status = 0
 
 clean:
 	rm -rf build
