@@ -7,7 +7,7 @@ CELLS := bias ota bitblock comparator ladder clockgen
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/demica.toml
 
-.PHONY: all netlists cosim layout convert check test signoff pending clean
+.PHONY: all netlists cosim layout plots convert check test signoff pending clean
 
 all: netlists cosim layout convert
 
@@ -28,6 +28,11 @@ build/layout/bitblock.gds: layout/core.tcl layout/ota.tcl layout/bitblock.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) >core.log 2>&1 </dev/null
 	@test -s $@ -a -s $(@D)/ota.gds || { echo "Magic wrote no layout"; tail -20 $(@D)/core.log; exit 1; }
+
+# Layout pictures for the documents, committed with this target
+plots: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ota.gds doc/ota_layout.png 500
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/bitblock.gds doc/bitblock_layout.png 700
 
 cosim: build/sequencer.vvp
 
