@@ -69,3 +69,44 @@ out of 544. ngspice cuts long device names to its column width, so many
 transistors printed the same name, and the script kept one current per
 name. It now keeps every device, and a test with two devices of the same
 printed name holds it there.
+
+Miller capacitor clamped to 30 um
+---------------------------------
+
+The kit's ``cap_cmim`` generator clamps w and l to 30 um, so the 34 um
+Miller capacitors came out smaller than the schematic. They are generated
+with ``wmax 34 lmax 34``. The deck's MIM area limit (MIM.g) is well above
+that.
+
+Nulling resistors missing in LVS
+--------------------------------
+
+The first OTA extraction had no ``rppd``. Magic writes the resistor body
+without the EXTBlock layer (111/0) that marks it, so the kit's extraction
+saw plain poly. A ``MASKHINTS_EXTBLOCK`` property, 0.18 um around the poly,
+is set on each generated resistor cell in its own coordinates. Hints more
+than about 45 um from the cell origin were clipped, which is why they are
+not set in the OTA's coordinates.
+
+Once the bit block was joined, its GDS again lost the two resistors. Magic
+drops the pSD layer of an ``rppd`` body from every GDS written after the
+first in one session, and ``core.tcl`` writes ``ota.gds`` first. The bit
+block script adds a ``MASKHINTS_PSD`` hint to the same cells.
+
+Generator pads too close
+------------------------
+
+The kit's MOS generator places its gate contact pad on Metal2 about
+0.12 um from the source and drain Metal2 of 0.5 um wide devices (M2.b), and
+its gate pads at 0.51 um pitch on multi-finger 0.13 um devices too close on
+Metal1 (M1.b). Gates are generated without their via and taken up 0.45 um
+before a via of our own, and the PD cut device is drawn as four
+single-finger units. Lone landing pads and the 0.3 um wide pull-downs were
+also under the minimum metal areas (M1.d, M2.d, M3.d) and were enlarged.
+
+Stale cell loaded under the drawing
+-----------------------------------
+
+A saved ``ota.mag`` in Magic's working folder was loaded underneath a new
+drawing and left a second ``vss`` port. Both scripts now empty their cell
+after loading it.
