@@ -35,6 +35,9 @@ xdut avdd dvdd 0 vinp vinn vrefp vrefn vcm clk pd
 + v(done) v(ready) v(dvdd)
 
 .control
+* A relative tolerance of 1e-3 gave the same eight codes as 1e-4 at each corner in about
+* half the time, because the time points are spent on the clock edges, not the codes.
+option reltol=1e-3
 tran 0.5n 85.8u 0 2n
 shell rm -f codes.txt
 let k = 1
