@@ -7,7 +7,7 @@ CELLS := bias ota bitblock comparator ladder clockgen
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/demica.toml
 
-.PHONY: all netlists cosim layout plots convert check test signoff pending clean
+.PHONY: all netlists cosim layout plots convert check test signoff pending crossings review clean
 
 all: netlists cosim layout convert
 
@@ -49,6 +49,14 @@ test:
 signoff: netlists cosim layout
 	signoff run $(CONFIG)
 	signoff run signoff/bitblock.toml
+
+# Benches outside sign-off, four ngspice runs at a time, results under build/crossings and build/review.
+# Run one of the two targets at a time, since each keeps its own count of runs.
+crossings: netlists cosim layout
+	tclsh scripts/crossings.tcl crossings
+
+review: netlists cosim layout
+	tclsh scripts/crossings.tcl review
 
 pending:
 	@echo "Pending items (signoff/pending):"

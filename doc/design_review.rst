@@ -5,6 +5,9 @@ This page keeps each finding of the plan review beside the fix as it is
 built in the cells, the benches and the sequencer, and the test meant to
 catch it. Figures, and which corners a bench has run at, are kept with the
 sign-off results and the pending list (``make pending``) rather than here.
+The runs of ``make review`` quoted in the table are the exception. They
+are outside sign-off, and were made on the schematic with estimated wire
+loads before the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +66,26 @@ sign-off results and the pending list (``make pending``) rather than here.
        the first edge after PD falls, so the SC CMFB is clocked from then on.
        No switch ties an OTA output to a fixed voltage.
      - ``wakeup`` at every corner prints the OTA input and output common
-       modes at ``run`` and at each clock fall of the first conversion. The
-       runs outside sign-off at slow_cold and fast_hot over 10 mismatch seeds
-       and with the CMFB reference moved by +/-20 mV are still to come. The
-       bench has no setting for that shift yet.
+       modes at ``run`` and at each clock fall of the first conversion.
+       ``make review`` runs it outside sign-off over three mismatch seeds
+       at slow_cold and at fast_hot, and at typical with ``vcmref`` moved by
+       +20 mV and -20 mV through a source in series with it in a copy of
+       the OTA netlist. In all eight runs READY came at 3.34 us and the
+       first code, at 13.34 us, equalled the third. The output common mode
+       at ``run`` was 0.631 to 0.643 V at slow_cold and 0.688 to 0.702 V
+       at fast_hot, and from the third clock fall on it held at 0.624 to
+       0.636 V and 0.659 to 0.669 V. The input common mode was 0.629 to
+       0.720 V at ``run`` and 0.563 to 0.590 V from the third clock fall
+       on, close to typical, so no cycle ran with a starved input pair.
+       Moving ``vcmref`` by +20 mV and -20 mV moved the output common mode
+       from 0.640 V to 0.621 V and 0.660 V, one for one and opposite, as
+       expected with the reference on the control side of the
+       switched-capacitor CMFB. In the second seed at both corners a
+       comparator flag rose 3 ns after PD fell. A shortened copy of that
+       deck which also saves the strobe showed why: PD fell with CLK low,
+       and the strobe, which only PD holds off, rose at once while the OTA
+       outputs were still near 0.12 V. The next strobe, 0.43 us later and
+       3 us before ``run``, cleared the flag, so no code changed.
    * - R5
      - With AVDD at 1.32 V and DVDD at 1.08 V, a PMOS cut device driven from
        a DVDD level sees 0.24 V of Vsg and leaks about 1.3 uA for 10 um. The
@@ -76,9 +95,17 @@ sign-off results and the pending list (``make pending``) rather than here.
        and ``ladder`` before it reaches a PMOS gate, and the cut devices take
        that AVDD level. The README states that one regulator feeds AVDD and
        DVDD.
-     - Still to come. ``pd_current`` is to run once outside sign-off at ff
-       and 70 C with AVDD 1.32 V and DVDD 1.08 V, and once with the two
-       swapped.
+     - ``make review`` runs ``pd_current`` at ff and 70 C with the
+       supplies apart. With AVDD at 1.32 V and DVDD at 1.08 V the AVDD
+       current in power-down was 1.58 uA, which misses the 1 uA row. A
+       copy of that deck printing single device currents showed the cut
+       devices off (under 6 nA) and the current flowing through the first
+       PD inverter of each AVDD cell, whose PMOS has its source at
+       AVDD and the DVDD level of PD at its gate: 451 nA in each of the
+       ``bias`` and the ``ota`` (1 um), 270 nA in the ``ladder`` (0.6 um)
+       and 131 nA in each ``comparator`` (0.3 um). With the two swapped
+       the AVDD current was 0.130 uA and the DVDD current 1.02 uA, against
+       0.75 uA with both at 1.08 V.
    * - R6
      - With the supplies ramping and PD low nothing resets the sequencer. In
        d_cosim every flop stays unknown, and in silicon READY can rise while
@@ -123,10 +150,14 @@ sign-off results and the pending list (``make pending``) rather than here.
      - Gain is budgeted at fast_hot, 80 dB there and 86 dB at typical. The
        second-stage load (``MLP``, ``MLN``, 79.2 by 1 um at 44 uA) is sized
        for an overdrive near 0.14 V at fast_hot.
-     - ``ota_ac`` at fast_hot prints ``dc_gain_db``. A ``bitblock_dc`` run
-       outside sign-off at ff, 70 C and 1.08 V, comparing the virtual-ground
-       error at +/-0.4 V residue with that at zero, is still to come, and the
-       bench does not print that error yet.
+     - ``ota_ac`` at fast_hot prints ``dc_gain_db``. ``make review`` runs
+       ``bitblock_dc`` at ff, 70 C and 1.08 V with the OTA input difference
+       added to a copy of the deck. At the end of the gain-2 cycle it was
+       44.5 uV at +0.4 V residue and -44.5 uV at -0.4 V, against under
+       0.1 uV at zero, for both pairs. That is 79.1 dB of gain at either
+       end of the residue, against 79.4 dB small-signal from ``ota_ac`` at
+       the same crossing, so the second-stage load stays in saturation
+       with one output near 0.87 V. The slope error there was 0.056 %.
    * - R10
      - No phase stores the OTA offset, so the converter digitises the input
        plus about 3.3 times the offset. With about 2 mV sigma, end inputs
@@ -138,9 +169,15 @@ sign-off results and the pending list (``make pending``) rather than here.
        end inputs at +/-0.375 V. The README states the spread of the
        residue at zero input from the typical mismatch run.
      - ``bitblock_dc`` prints the residue at zero input as
-       ``residue_zero_mv``, about 2.2 times the OTA offset. The make target
-       that runs ``adc_dc`` over 5 to 10 mismatch seeds at typical and
-       slow_cold, keeping the end codes and the worst error, is still to come.
+       ``residue_zero_mv``, about 2.2 times the OTA offset. ``make review``
+       runs ``adc_dc`` over three mismatch seeds at typical and at slow_cold
+       beside the nominal runs. Each seed moved all eight codes by nearly
+       the same step, -7, -12 and +1 to +2 codes at typical and -7, -12 and
+       +1 at slow_cold, or up to 9.4 mV at the input. The end codes were 19
+       to 33 and 980 to 994, against 31 or 32 and 992 in the nominal runs,
+       so no end input clipped. The worst error after endpoint removal was
+       0.96 LSB, at slow_cold in the first seed. Three seeds are too few to
+       test the one-die-in-ten estimate.
    * - R11
      - The wake-up margin was taken as 0.87 us. With PD falling just after a
        clock edge, READY comes at 4.17 us and the first code at 14.17 us,
@@ -150,6 +187,8 @@ sign-off results and the pending list (``make pending``) rather than here.
        on the fifth edge after PD falls, and DONE rises on the twelfth edge
        after that with no extra register stage.
      - ``wakeup`` prints ``ready_us`` and ``first_code_us`` with PD falling
-       10 ns before an edge. ``sequencer_bench``, which checks both edges
-       exactly, and a ``wakeup`` run with PD falling just after an edge are
-       still to come.
+       10 ns before an edge. ``make review`` runs it at typical with PD
+       falling 10 ns after a rising edge. READY came at 4.157 us and the
+       first code at 14.157 us, 43 ns inside both limits, and the first code
+       equalled the third. ``sequencer_bench``, which checks both edges
+       exactly, is still to come.

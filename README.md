@@ -21,8 +21,10 @@ and the conversion started there is already valid.
            +------+                  +---------------+  run smp xfer sel_a dac_up dac_dn
 ```
 
-The cell ports and the switch plan are in `doc/core.rst`, the plan review's findings and
-their tests in `doc/design_review.rst`, and the design faults met so far in
+The bit block and its OTA are drawn in Magic (`doc/layout.rst`), and every bench simulates
+their extracted netlist. The cell ports and the switch plan are in `doc/core.rst`, the plan
+review's findings and their tests in `doc/design_review.rst`, the runs at the crossings of the
+specification's ranges in `doc/crossings.rst`, and the design faults met so far in
 `doc/failures.rst`.
 
 ## Results
@@ -71,24 +73,30 @@ Active power at typical is 150 uW on AVDD, 2.5 uW on DVDD and 4 uW from the refe
 | READY | output | rises on the fifth rising CLK edge after PD falls |
 
 The host must hold PD high while either supply ramps, because PD is the only reset. AVDD and
-DVDD must come from one regulator. PD is buffered again on AVDD inside every analog cell, but
-a large difference between the two supplies still leaks in the power-down cut devices.
+DVDD must come from one regulator. PD is buffered again on AVDD inside every analog cell, and
+the PMOS of that first inverter takes PD at the DVDD level. With AVDD at 1.32 V and DVDD at
+1.08 V it conducts, and the AVDD current in power-down was 1.58 uA at ff and 70 C
+(`make review`, schematic), against 1 uA.
 
 No phase stores the OTA offset, so it appears at the input. In the typical `bitblock_dc`
 mismatch run the residue at zero input spread over 2.84 mV (one sigma, 10 seeds).
 
 ## Running
 
-The project needs ngspice 45 with d_cosim, xschem, Icarus Verilog 13, tclsh with tcllib,
-GNU make and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off
+The project needs ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Magic, Netgen,
+KLayout (and its Python module under `$PYTHON_EXE` for the layout pictures), tclsh with
+tcllib, GNU make and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off
 command, which judges every row against the specification. The last line of
 `signoff run` decides, and only SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists from the xschem cells, the sequencer for d_cosim, and the eight DC inputs at typical |
-| `make check` | the test command: build, the project's own tests, `signoff run signoff/demica.toml`, then the pending list |
+| `make` | netlists from the xschem cells, the sequencer for d_cosim, the drawn core, and the eight DC inputs at typical |
+| `make check` | the test command: build, the project's own tests, `signoff run` on `signoff/demica.toml` and `signoff/bitblock.toml` side by side, then the pending list |
 | `make test` | the tests of the Tcl measurement scripts alone |
+| `make layout` | the drawn core, `build/layout/ota.gds` and `build/layout/bitblock.gds` |
+| `make plots` | the layout pictures in `doc/` |
+| `make crossings`, `make review` | benches outside sign-off at the crossings of the ranges and for the plan review |
 
 A whole `signoff run` takes tens of minutes on 8 cores, and `adc_dc` alone about 25 minutes
 at typical.
