@@ -64,8 +64,8 @@ pending:
 
 # The drawn core's run is short, so it shares the machine with the long one and prints after it.
 check: netlists cosim layout test
-	signoff run signoff/bitblock.toml -j 2 >build/bitblock.signoff.log 2>&1 & block=$$!; \
-	signoff run $(CONFIG) -j 6; status=$$?; \
+	signoff run signoff/bitblock.toml -j 1 >build/bitblock.signoff.log 2>&1 & block=$$!; \
+	signoff run $(CONFIG) -j 7; status=$$?; \
 	wait $$block; block_status=$$?; cat build/bitblock.signoff.log; \
 	$(MAKE) --no-print-directory pending; \
 	test $$status = 0 -a $$block_status = 0
