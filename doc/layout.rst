@@ -60,7 +60,10 @@ Checks
 
 ``signoff run signoff/bitblock.toml`` judges both cells: the kit's DRC deck,
 an LVS match in Magic and netgen, a capacitance-only extraction, and
-``residue_settling`` on the extracted netlist at every corner. The same
+``residue_settling`` at every corner. Its bench runs the extracted core
+inside the analog core, whose clock generator, bias, ladder and comparators
+are schematic, so signoff does not count the row as extracted and it stays
+in ``signoff/pending`` until the bit block has a bench of its own. The same
 extracted netlists are simulated by every bench of ``signoff/demica.toml``.
 Density and antenna rules are not run on the core.
 
