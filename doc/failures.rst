@@ -110,3 +110,16 @@ Stale cell loaded under the drawing
 A saved ``ota.mag`` in Magic's working folder was loaded underneath a new
 drawing and left a second ``vss`` port. Both scripts now empty their cell
 after loading it.
+
+PD buffer leaks with the supplies apart
+---------------------------------------
+
+``pd_current`` at ff and 70 C with AVDD at 1.32 V and DVDD at 1.08 V gave
+1.58 uA of AVDD current in power-down, against 1 uA (``make review``, on
+the schematic). The cut devices were off. The current flowed through the
+first PD inverter of each AVDD cell, whose PMOS has its source at AVDD and
+takes PD at the DVDD level, so 0.24 V of gate drive is left on it. The
+``bias`` and the ``ota`` each passed 451 nA, the ``ladder`` 270 nA and each
+``comparator`` 131 nA. This is not mended. The host rule that both supplies
+come from one regulator keeps the macro out of this case, and the item is
+listed in ``signoff/pending``.
