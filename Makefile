@@ -7,7 +7,7 @@ CELLS := bias ota bitblock comparator ladder clockgen
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/demica.toml
 
-.PHONY: all netlists cosim layout plots convert check test signoff pending crossings review clean
+.PHONY: all netlists cosim layout plots lines convert check test signoff pending crossings review clean
 
 all: netlists cosim layout convert
 
@@ -33,6 +33,11 @@ build/layout/bitblock.gds: layout/core.tcl layout/ota.tcl layout/bitblock.tcl
 plots: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ota.gds doc/ota_layout.png 500
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/bitblock.gds doc/bitblock_layout.png 700
+
+# Switch lines for the benches that drive the bit block without the clock generator,
+# committed with their generator
+lines:
+	tclsh scripts/switch_lines.tcl
 
 cosim: build/sequencer.vvp
 

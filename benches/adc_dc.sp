@@ -35,10 +35,10 @@ xdut avdd dvdd 0 vinp vinn vrefp vrefn vcm clk pd
 + v(done) v(ready) v(dvdd)
 
 .control
-* A relative tolerance of 1e-3 gave the same eight codes as 1e-4 at each corner in about
-* half the time, because the time points are spent on the clock edges, not the codes.
+* At each corner a relative tolerance of 1e-3 gave the same eight codes as 1e-4, and a step
+* limit of 10 ns the same codes as 2 ns. The time points are spent on the clock edges.
 option reltol=1e-3
-tran 0.5n 85.8u 0 2n
+tran 0.5n 85.8u 0 10n
 shell rm -f codes.txt
 let k = 1
 foreach vin -0.375 -0.1015 -0.0985 -0.0305 0.0985 0.1015 0.2535 0.375

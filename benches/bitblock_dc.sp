@@ -1,7 +1,7 @@
 DEMICA bit block residue slope and offset at one corner
 * The bit block runs inside the analog core with the sequencer lines from the bench and both
-* sub-DACs at mid. Each measurement samples one input and runs cycles 1 to 3, so pair B is
-* measured in cycle 2 and pair A in cycle 3, each over a +/-0.4 V residue.
+* sub-DACs at mid. Each measurement samples one input and runs cycle 1, then cycle 2 on pair B
+* and, for the last two, cycle 3 on pair A, each over a +/-0.4 V residue.
 
 .include "$ROOT/spice/adc_analog.spice"
 
@@ -21,29 +21,29 @@ rpd pd_src pd 100
 
 * sequencer lines as the sequencer registers them, 2 ns after each rising edge
 vrun run 0 pwl(0 0 {t0+6*tclk+2n} 0 {t0+6*tclk+3n} {dvdd})
-vsmp smp 0 pwl(0 0 {t0+6*tclk+2n} 0 {t0+6*tclk+3n} {dvdd} {t0+8*tclk+2n} {dvdd} {t0+8*tclk+3n} 0 {t0+11*tclk+2n} 0
-+ {t0+11*tclk+3n} {dvdd} {t0+13*tclk+2n} {dvdd} {t0+13*tclk+3n} 0 {t0+16*tclk+2n} 0 {t0+16*tclk+3n} {dvdd}
-+ {t0+18*tclk+2n} {dvdd} {t0+18*tclk+3n} 0 {t0+21*tclk+2n} 0 {t0+21*tclk+3n} {dvdd} {t0+23*tclk+2n} {dvdd}
-+ {t0+23*tclk+3n} 0 {t0+26*tclk+2n} 0 {t0+26*tclk+3n} {dvdd} {t0+28*tclk+2n} {dvdd} {t0+28*tclk+3n} 0
-+ {t0+31*tclk+2n} 0 {t0+31*tclk+3n} {dvdd})
-vxfer xfer 0 pwl(0 0 {t0+8*tclk+2n} 0 {t0+8*tclk+3n} {dvdd} {t0+9*tclk+2n} {dvdd} {t0+9*tclk+3n} 0 {t0+13*tclk+2n} 0
-+ {t0+13*tclk+3n} {dvdd} {t0+14*tclk+2n} {dvdd} {t0+14*tclk+3n} 0 {t0+18*tclk+2n} 0 {t0+18*tclk+3n} {dvdd}
-+ {t0+19*tclk+2n} {dvdd} {t0+19*tclk+3n} 0 {t0+23*tclk+2n} 0 {t0+23*tclk+3n} {dvdd} {t0+24*tclk+2n} {dvdd}
-+ {t0+24*tclk+3n} 0 {t0+28*tclk+2n} 0 {t0+28*tclk+3n} {dvdd} {t0+29*tclk+2n} {dvdd} {t0+29*tclk+3n} 0)
-vsela sel_a 0 pwl(0 0 {t0+8*tclk+2n} 0 {t0+8*tclk+3n} {dvdd} {t0+9*tclk+2n} {dvdd} {t0+9*tclk+3n} 0 {t0+10*tclk+2n} 0
-+ {t0+10*tclk+3n} {dvdd} {t0+11*tclk+2n} {dvdd} {t0+11*tclk+3n} 0 {t0+13*tclk+2n} 0 {t0+13*tclk+3n} {dvdd}
-+ {t0+14*tclk+2n} {dvdd} {t0+14*tclk+3n} 0 {t0+15*tclk+2n} 0 {t0+15*tclk+3n} {dvdd} {t0+16*tclk+2n} {dvdd}
-+ {t0+16*tclk+3n} 0 {t0+18*tclk+2n} 0 {t0+18*tclk+3n} {dvdd} {t0+19*tclk+2n} {dvdd} {t0+19*tclk+3n} 0
-+ {t0+20*tclk+2n} 0 {t0+20*tclk+3n} {dvdd} {t0+21*tclk+2n} {dvdd} {t0+21*tclk+3n} 0 {t0+23*tclk+2n} 0
-+ {t0+23*tclk+3n} {dvdd} {t0+24*tclk+2n} {dvdd} {t0+24*tclk+3n} 0 {t0+25*tclk+2n} 0 {t0+25*tclk+3n} {dvdd}
-+ {t0+26*tclk+2n} {dvdd} {t0+26*tclk+3n} 0 {t0+28*tclk+2n} 0 {t0+28*tclk+3n} {dvdd} {t0+29*tclk+2n} {dvdd}
-+ {t0+29*tclk+3n} 0 {t0+30*tclk+2n} 0 {t0+30*tclk+3n} {dvdd} {t0+31*tclk+2n} {dvdd} {t0+31*tclk+3n} 0)
+vsmp smp 0 pwl(0 0 {t0+6*tclk+2n} 0 {t0+6*tclk+3n} {dvdd} {t0+8*tclk+2n} {dvdd} {t0+8*tclk+3n} 0
++ {t0+10*tclk+2n} 0 {t0+10*tclk+3n} {dvdd} {t0+12*tclk+2n} {dvdd} {t0+12*tclk+3n} 0
++ {t0+14*tclk+2n} 0 {t0+14*tclk+3n} {dvdd} {t0+16*tclk+2n} {dvdd} {t0+16*tclk+3n} 0
++ {t0+19*tclk+2n} 0 {t0+19*tclk+3n} {dvdd} {t0+21*tclk+2n} {dvdd} {t0+21*tclk+3n} 0)
+vxfer xfer 0 pwl(0 0 {t0+8*tclk+2n} 0 {t0+8*tclk+3n} {dvdd} {t0+9*tclk+2n} {dvdd} {t0+9*tclk+3n} 0
++ {t0+12*tclk+2n} 0 {t0+12*tclk+3n} {dvdd} {t0+13*tclk+2n} {dvdd} {t0+13*tclk+3n} 0
++ {t0+16*tclk+2n} 0 {t0+16*tclk+3n} {dvdd} {t0+17*tclk+2n} {dvdd} {t0+17*tclk+3n} 0
++ {t0+21*tclk+2n} 0 {t0+21*tclk+3n} {dvdd} {t0+22*tclk+2n} {dvdd} {t0+22*tclk+3n} 0)
+vsela sel_a 0 pwl(0 0 {t0+8*tclk+2n} 0 {t0+8*tclk+3n} {dvdd} {t0+9*tclk+2n} {dvdd} {t0+9*tclk+3n} 0
++ {t0+12*tclk+2n} 0 {t0+12*tclk+3n} {dvdd} {t0+13*tclk+2n} {dvdd} {t0+13*tclk+3n} 0
++ {t0+16*tclk+2n} 0 {t0+16*tclk+3n} {dvdd} {t0+17*tclk+2n} {dvdd} {t0+17*tclk+3n} 0
++ {t0+18*tclk+2n} 0 {t0+18*tclk+3n} {dvdd} {t0+19*tclk+2n} {dvdd} {t0+19*tclk+3n} 0
++ {t0+21*tclk+2n} 0 {t0+21*tclk+3n} {dvdd} {t0+22*tclk+2n} {dvdd} {t0+22*tclk+3n} 0
++ {t0+23*tclk+2n} 0 {t0+23*tclk+3n} {dvdd} {t0+24*tclk+2n} {dvdd} {t0+24*tclk+3n} 0)
 vup dac_up 0 0
 vdn dac_dn 0 0
 
-* inputs +0.2, -0.2, +0.1, -0.1 and 0 V differential, 1 kOhm a side
-vinp vinp_src 0 pwl(0 {0.6+0.1} {t0+9*tclk+50n} {0.6+0.1} {t0+9*tclk+60n} {0.6+-0.1} {t0+14*tclk+50n} {0.6+-0.1} {t0+14*tclk+60n} {0.6+0.05} {t0+19*tclk+50n} {0.6+0.05} {t0+19*tclk+60n} {0.6+-0.05} {t0+24*tclk+50n} {0.6+-0.05} {t0+24*tclk+60n} {0.6+0})
-vinn vinn_src 0 pwl(0 {0.6-0.1} {t0+9*tclk+50n} {0.6-0.1} {t0+9*tclk+60n} {0.6--0.1} {t0+14*tclk+50n} {0.6--0.1} {t0+14*tclk+60n} {0.6-0.05} {t0+19*tclk+50n} {0.6-0.05} {t0+19*tclk+60n} {0.6--0.05} {t0+24*tclk+50n} {0.6--0.05} {t0+24*tclk+60n} {0.6-0})
+* inputs +0.2, -0.2, +0.1 and -0.1 V differential, 1 kOhm a side, each changed early in a
+* cycle 2, while pair A is not tracking
+vinp vinp_src 0 pwl(0 {0.6+0.1} {t0+9*tclk+50n} {0.6+0.1} {t0+9*tclk+60n} {0.6-0.1} {t0+13*tclk+50n}
++ {0.6-0.1} {t0+13*tclk+60n} {0.6+0.05} {t0+17*tclk+50n} {0.6+0.05} {t0+17*tclk+60n} {0.6-0.05})
+vinn vinn_src 0 pwl(0 {0.6-0.1} {t0+9*tclk+50n} {0.6-0.1} {t0+9*tclk+60n} {0.6+0.1} {t0+13*tclk+50n}
++ {0.6+0.1} {t0+13*tclk+60n} {0.6-0.05} {t0+17*tclk+50n} {0.6-0.05} {t0+17*tclk+60n} {0.6+0.05})
 rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
@@ -54,20 +54,25 @@ ccmplo cmp_lo 0 5f
 .save v(xcore.outp) v(xcore.outn)
 
 .control
-let tstop = 100n + 32*833.333n
-tran 0.5n $&tstop 0 2n
+let tc = 833.333n
+let tstop = 100n + 23*tc + tc/2 + 10n
+tran 0.5n $&tstop 0 10n
 let residue = v(xcore.outp) - v(xcore.outn)
 
-* residue 2 ns before the falling edge that ends cycles 1, 2 and 3 of measurement m
-foreach m 0 1 2 3 4
-  let base = 2 + 4 + 5*$m + 2
-  let t1 = 100n + base*833.333n + 416.667n - 2n
-  let t2 = t1 + 833.333n
-  let t3 = t2 + 833.333n
-  meas tran o1_$m find residue at=$&t1
-  meas tran o2_$m find residue at=$&t2
-  meas tran o3_$m find residue at=$&t3
+* residue 2 ns before the falling edge that ends a cycle, in the periods of the schedule
+foreach k 8 9 12 13 17 18 22 23
+  let t = 100n + $k*tc + tc/2 - 2n
+  meas tran o_$k find residue at=$&t
 end
+
+let o1_0 = o_8
+let o2_0 = o_9
+let o1_1 = o_12
+let o2_1 = o_13
+let o2_2 = o_17
+let o3_2 = o_18
+let o2_3 = o_22
+let o3_3 = o_23
 
 let slope_b = (o2_0 - o2_1)/(o1_0 - o1_1)
 let slope_a = (o3_2 - o3_3)/(o2_2 - o2_3)
@@ -83,9 +88,10 @@ echo "slope_error_pair_a_pct = $&error_a"
 echo "slope_error_pair_b_pct = $&error_b"
 echo "slope_error_pct = $&worst"
 
-* at zero input a gain-2 cycle adds about 2.2 times the OTA offset to twice its input
-let zero1 = 1000*o1_4
-let zero2 = 1000*(o2_4 - 2*o1_4)
+* Zero input lies halfway between the two opposite inputs, on the line through them.
+* A gain-2 cycle adds about 2.2 times the OTA offset to twice its input.
+let zero1 = 1000*(o1_0 + o1_1)/2
+let zero2 = 1000*((o2_0 + o2_1)/2 - (o1_0 + o1_1))
 echo "cycle1_output_zero_mv = $&zero1"
 echo "residue_zero_mv = $&zero2"
 .endc

@@ -37,7 +37,11 @@ xdut avdd dvdd 0 vinp vinn vrefp vrefn vcm clk pd
 + i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vcm)
 
 .control
-tran 0.5n 38u 0 2n
+* A relative tolerance of 1e-3 and a 10 ns step limit gave the same READY and first-code
+* times within 0.1 ns, the same codes and the same power within 0.01% as 1e-4 and 2 ns at
+* each corner, in half the time.
+option reltol=1e-3
+tran 0.5n 38u 0 10n
 let tc = 833.333n
 let t0 = 2.5u
 let tpd = t0 + 2*tc - 10n

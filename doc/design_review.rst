@@ -152,7 +152,9 @@ loads before the core was drawn.
        for an overdrive near 0.14 V at fast_hot.
      - ``ota_ac`` at fast_hot prints ``dc_gain_db``. ``make review`` runs
        ``bitblock_dc`` at ff, 70 C and 1.08 V with the OTA input difference
-       added to a copy of the deck. At the end of the gain-2 cycle it was
+       added to a copy of the deck. In the run recorded here, made when the
+       deck still ran the core with its clock generator and measured a zero
+       input, it was at the end of the gain-2 cycle
        44.5 uV at +0.4 V residue and -44.5 uV at -0.4 V, against under
        0.1 uV at zero, for both pairs. That is 79.1 dB of gain at either
        end of the residue, against 79.4 dB small-signal from ``ota_ac`` at
@@ -168,7 +170,8 @@ loads before the core was drawn.
        1.5 mV sigma and 15 mV input-referred at 3 sigma. ``adc_dc`` puts its
        end inputs at +/-0.375 V. The README states the spread of the
        residue at zero input from the typical mismatch run.
-     - ``bitblock_dc`` prints the residue at zero input as
+     - ``bitblock_dc`` prints the residue at zero input, taken halfway
+       along the line through its two opposite inputs, as
        ``residue_zero_mv``, about 2.2 times the OTA offset. ``make review``
        runs ``adc_dc`` over three mismatch seeds at typical and at slow_cold
        beside the nominal runs. Each seed moved all eight codes by nearly

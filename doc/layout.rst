@@ -60,10 +60,15 @@ Checks
 
 ``signoff run signoff/bitblock.toml`` judges both cells: the kit's DRC deck,
 an LVS match in Magic and netgen, a capacitance-only extraction, and
-``residue_settling`` at every corner. Its bench runs the extracted core
-inside the analog core, whose clock generator, bias, ladder and comparators
-are schematic, so signoff does not count the row as extracted and it stays
-in ``signoff/pending`` until the bit block has a bench of its own. The same
+``residue_settling`` at every corner on the extracted netlist. Its bench,
+``benches/bitblock_alone_settle.sp``, simulates the bit block alone. A 4 uA
+reference into one diode of each mirror's unit stands in for the bias cell,
+40 fF on each output for the two comparator inputs, and PWL sources behind
+1 kOhm for the clock generator. Those lines follow the decode of
+``doc/core.rst`` with the edge times of the clock generator's schematic at
+typical, and ``scripts/switch_lines.tcl`` writes them (``make lines``). The
+converter's own settling row in ``signoff/demica.toml`` runs the same core
+inside the analog core with the transistor clock generator. The same
 extracted netlists are simulated by every bench of ``signoff/demica.toml``.
 Density and antenna rules are not run on the core.
 

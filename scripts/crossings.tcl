@@ -129,21 +129,19 @@ proc crossings::vcmref_edits {shift} {
 
 proc crossings::virtual_ground_edits {} {
     set measures {
-* virtual-ground error at +/-0.4 V residue and at zero, pair B in cycle 2 and pair A in cycle 3
+* virtual-ground error at +/-0.4 V residue, pair B in cycle 2 and pair A in cycle 3, and at
+* zero residue halfway between, on the line through them
 let vground = v(xcore.xbit.ota_inp) - v(xcore.xbit.ota_inn)
-foreach m 0 1 2 3 4
-  let base = 2 + 4 + 5*$m + 2
-  let t2 = 100n + base*833.333n + 416.667n - 2n + 833.333n
-  let t3 = t2 + 833.333n
-  meas tran vg2_$m find vground at=$&t2
-  meas tran vg3_$m find vground at=$&t3
+foreach k 9 13 18 23
+  let t = 100n + $k*tc + tc/2 - 2n
+  meas tran vg_$k find vground at=$&t
 end
-let vg_b_plus = 1e6*vg2_0
-let vg_b_minus = 1e6*vg2_1
-let vg_b_zero = 1e6*vg2_4
-let vg_a_plus = 1e6*vg3_2
-let vg_a_minus = 1e6*vg3_3
-let vg_a_zero = 1e6*vg3_4
+let vg_b_plus = 1e6*vg_9
+let vg_b_minus = 1e6*vg_13
+let vg_b_zero = (vg_b_plus + vg_b_minus)/2
+let vg_a_plus = 1e6*vg_18
+let vg_a_minus = 1e6*vg_23
+let vg_a_zero = (vg_a_plus + vg_a_minus)/2
 let vg_b_plus_delta = vg_b_plus - vg_b_zero
 let vg_b_minus_delta = vg_b_minus - vg_b_zero
 let vg_a_plus_delta = vg_a_plus - vg_a_zero
@@ -152,10 +150,8 @@ let residue_b_plus = 1000*o2_0
 let residue_b_minus = 1000*o2_1
 let residue_a_plus = 1000*o3_2
 let residue_a_minus = 1000*o3_3
-let gain_b_plus = 20*log10(abs((o2_0 - o2_4)/(vg2_0 - vg2_4)))
-let gain_b_minus = 20*log10(abs((o2_1 - o2_4)/(vg2_1 - vg2_4)))
-let gain_a_plus = 20*log10(abs((o3_2 - o3_4)/(vg3_2 - vg3_4)))
-let gain_a_minus = 20*log10(abs((o3_3 - o3_4)/(vg3_3 - vg3_4)))
+let gain_b = 20*log10(abs((o2_0 - o2_1)/(vg_9 - vg_13)))
+let gain_a = 20*log10(abs((o3_2 - o3_3)/(vg_18 - vg_23)))
 echo "residue_pair_b_plus_mv = $&residue_b_plus"
 echo "residue_pair_b_minus_mv = $&residue_b_minus"
 echo "residue_pair_a_plus_mv = $&residue_a_plus"
@@ -170,10 +166,8 @@ echo "vground_pair_b_plus_from_zero_uv = $&vg_b_plus_delta"
 echo "vground_pair_b_minus_from_zero_uv = $&vg_b_minus_delta"
 echo "vground_pair_a_plus_from_zero_uv = $&vg_a_plus_delta"
 echo "vground_pair_a_minus_from_zero_uv = $&vg_a_minus_delta"
-echo "large_signal_gain_pair_b_plus_db = $&gain_b_plus"
-echo "large_signal_gain_pair_b_minus_db = $&gain_b_minus"
-echo "large_signal_gain_pair_a_plus_db = $&gain_a_plus"
-echo "large_signal_gain_pair_a_minus_db = $&gain_a_minus"
+echo "large_signal_gain_pair_b_db = $&gain_b"
+echo "large_signal_gain_pair_a_db = $&gain_a"
 .endc}
     return [list \
         {(?m)^(\.save v\(xcore\.outp\) v\(xcore\.outn\))$} {\1 v(xcore.xbit.ota_inp) v(xcore.xbit.ota_inn)} \

@@ -53,9 +53,10 @@ Rows that are not met, or not built yet, are in `signoff/pending` with their rea
 | active_power | at most 240 uW | 157.5 uW | | | wakeup |
 | pd_current | at most 1 uA | 0.007 uA | 0.0004 uA | 0.152 uA | pd_current |
 
-`residue_settling` is met in `signoff/demica.toml` and in `signoff/bitblock.toml` alike, but
-the second counts it as extracted only when every cell in its bench is drawn, so that row is
-still pending there. At typical the eight DC inputs convert to codes 32, 381, 385, 473, 638,
+`residue_settling` is judged twice. `signoff/demica.toml` runs the core inside the analog
+core, and `signoff/bitblock.toml` runs the bit block alone with its bias and switch lines from
+the bench (`doc/layout.rst`), so that only drawn cells are simulated. `signoff sim` of the
+second gave 0.0002 %, 0.0002 % and 0.016 % at the three corners. At typical the eight DC inputs convert to codes 32, 381, 385, 473, 638,
 642, 836 and 991, against 32, 382, 386, 473, 638, 642, 836 and 992 for an ideal converter. The
 OTA's worse phase margin is that of the cycle-1 loop (both capacitors in feedback) at every
 corner, and the extracted OTA has about 5 degrees less than its schematic. Active power at
@@ -71,26 +72,34 @@ apart, missed its row (`doc/design_review.rst`).
 
 `signoff run` starts the benches in the order of the locked rows, so the 33 runs of
 `bitblock_dc` (nominal and 10 mismatch samples at each corner) go before `adc_dc` and
-`wakeup`, and the order of the benches in `signoff/demica.toml` does not change that. With
-the core extracted a `bitblock_dc` run takes about 8 minutes on a loaded machine, so these
-runs alone are about 260 CPU-minutes. The whole `make check` took 57 minutes on 8 cores
-in its last run, well over the specification's 30-minute aim.
+`wakeup`. The whole `make check` took 57 minutes on 8 cores before the changes below, against
+the specification's 30-minute aim, and `bitblock_dc` is still about 130 CPU-minutes of it.
 
-Two option changes were tried, each against the same deck at 1e-4:
+Each change below was checked at every corner on the extracted core, in plain ngspice on the
+decks that signoff wrote or in `signoff sim`, on a machine shared with four to nine other
+runs:
 
-| Bench | Netlist | Corner | reltol 1e-4 | reltol 1e-3 | Kept |
-|---|---|---|---|---|---|
-| adc_dc | schematic | slow_cold | codes 32 382 386 473 638 642 836 992, 1609 s | same codes, 869 s | 1e-3 |
-| adc_dc | schematic | fast_hot | codes 31 382 386 473 638 642 836 992, 1800 s | same codes, 1048 s | 1e-3 |
-| bitblock_dc | core extracted | typical | slope error 0.0449 %, 488 s | 0.0454 %, 277 s | 1e-4 |
-| bitblock_dc | core extracted | slow_cold | slope error 0.0230 %, 430 s | 0.0207 %, 273 s | 1e-4 |
+| Bench | Change | Result | Run time a corner |
+|---|---|---|---|
+| adc_dc | step limit 2 ns to 10 ns, at reltol 1e-3 | same eight codes | 18.8 to 14.8 minutes |
+| wakeup | reltol 1e-4 to 1e-3 and step limit 2 ns to 10 ns | READY and first code within 0.05 ns, same codes, power within 0.006 % | 13 to 6 minutes |
+| bitblock_dc | 24 clock periods instead of 32, step limit 2 ns to 10 ns | slope error 0.0449 to 0.0452 % at typical, 0.0230 to 0.0232 % at slow_cold, 0.0337 to 0.0339 % at fast_hot | 5 to 3.3 minutes |
 
-The `adc_dc` runs were made in plain ngspice from the decks that signoff wrote, on the
-schematic without the estimated wire loads of the drawn cells. An earlier run at typical gave
-the same eight codes at both tolerances (1589 s and 945 s). `adc_dc` now sets 1e-3 in its own
-deck.
-At 1e-3 `bitblock_dc` moved the slope error by up to 0.0023 percentage points, so it keeps
-1e-4. A shorter `bitblock_dc` deck is the next step.
+The shorter `bitblock_dc` deck keeps the first measurement where it was and drops the
+zero-input measurement and the cycles that nothing measured. Its residue at zero input now
+comes from the line through the two opposite inputs. `adc_dc` went to reltol 1e-3 earlier,
+after the same eight codes as 1e-4 on the schematic at every corner (1589 s and 945 s at
+typical). At 1e-3 `bitblock_dc` moved the slope error by up to 0.0023 points, so it keeps
+1e-4.
+
+A bit block driven by PWL switch lines in place of the clock generator was also tried for
+`bitblock_dc`, with the bias, ladder and comparators of the core, the decode of
+`doc/core.rst` and the clock generator's edge times (`scripts/switch_lines.tcl`). It ran in
+1.5 minutes, but the slope error went from 0.0337 % to 0.060 % at fast_hot, and 0.0596 % with
+the clock generator's fast_hot edge times or 0.063 % behind 300 Ohm instead of 1 kOhm. The
+cause was not found, so the converter's slope rows keep the transistor clock generator. The
+drawn core's own settling bench uses those lines, since there the settling error is the same
+as inside the core (below).
 
 ## Using the macro
 
