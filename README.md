@@ -30,7 +30,7 @@ specification's ranges in `doc/crossings.rst`, and the design faults met so far 
 ## Results
 
 Every figure below comes from the last `make check`, run by `.ci/run` on a clean clone with
-an empty HOME, in 57 minutes on 8 cores. The OTA and the bit block are simulated as their
+an empty HOME, in 31.5 minutes on 8 cores. The OTA and the bit block are simulated as their
 extracted netlists (capacitance only, from `signoff/bitblock.toml`'s Magic extraction), and the
 bias, ladder, comparators and clock generator as their xschem schematics with estimated wire
 loads. In the same run both drawn cells passed DRC and LVS, and both planted faults were caught.
@@ -43,7 +43,7 @@ Rows that are not met, or not built yet, are in `signoff/pending` with their rea
 | cmfb_phase_margin | at least 45 deg | 74.3 deg | 74.7 deg | 74.1 deg | ota_ac |
 | bias_startup | at most 1 us | 0.45 us | 0.55 us | 0.41 us | bias_startup |
 | residue_slope | 2 +/- 0.15 % | 0.045 % | 0.023 % | 0.034 % | bitblock_dc |
-| residue_slope_mismatch | 2 +/- 0.15 %, worst of 10 seeds | 0.089 % | 0.063 % | 0.055 % | bitblock_dc |
+| residue_slope_mismatch | 2 +/- 0.15 %, worst of 10 seeds | 0.089 % | 0.064 % | 0.080 % | bitblock_dc |
 | residue_settling | at most 0.05 % | 0.0002 % | 0.0001 % | 0.015 % | bitblock_settle |
 | convert_typical | at most 2 LSB | 0.72 LSB | | | adc_dc |
 | dc_inputs | at most 2 LSB | 0.72 LSB | 0.72 LSB | 0.72 LSB | adc_dc |
@@ -55,9 +55,10 @@ Rows that are not met, or not built yet, are in `signoff/pending` with their rea
 
 `residue_settling` is judged twice. `signoff/demica.toml` runs the core inside the analog
 core, and `signoff/bitblock.toml` runs the bit block alone with its bias and switch lines from
-the bench (`doc/layout.rst`), so that only drawn cells are simulated. `signoff sim` of the
-second gave 0.0002 %, 0.0002 % and 0.016 % at the three corners. At typical the eight DC inputs convert to codes 32, 381, 385, 473, 638,
-642, 836 and 991, against 32, 382, 386, 473, 638, 642, 836 and 992 for an ideal converter. The
+the bench (`doc/layout.rst`), so that only drawn cells are simulated. In the same run the
+second gave 0.0002 %, 0.0002 % and 0.016 % on the extracted netlist, and signed off with
+SIGNOFF PASS. At typical the eight DC inputs convert to codes 32, 381, 385, 473, 638, 642,
+836 and 991, against 32, 382, 386, 473, 638, 642, 836 and 992 for an ideal converter. The
 OTA's worse phase margin is that of the cycle-1 loop (both capacitors in feedback) at every
 corner, and the extracted OTA has about 5 degrees less than its schematic. Active power at
 typical includes 4.0 uW from the references, and at fast_hot it was 249.7 uW, where the
@@ -72,8 +73,11 @@ apart, missed its row (`doc/design_review.rst`).
 
 `signoff run` starts the benches in the order of the locked rows, so the 33 runs of
 `bitblock_dc` (nominal and 10 mismatch samples at each corner) go before `adc_dc` and
-`wakeup`. The whole `make check` took 57 minutes on 8 cores before the changes below, against
-the specification's 30-minute aim, and `bitblock_dc` is still about 130 CPU-minutes of it.
+`wakeup`. The last whole `make check` took 31.5 minutes on 8 cores, against 57 minutes before
+the changes below, so it misses the specification's 30-minute aim by 1.5 minutes. For part of
+that run the machine also carried single-threaded tool runs of other work, and one ngspice run
+in its last four minutes. The 33 `bitblock_dc` runs took about 3 minutes each and still go
+first, so `adc_dc` (about 15 minutes a corner) started 16 minutes into the run.
 
 Each change below was checked at every corner on the extracted core, in plain ngspice on the
 decks that signoff wrote or in `signoff sim`, on a machine shared with four to nine other
@@ -141,4 +145,4 @@ command, which judges every row against the specification. The last line of
 | `make plots` | the layout pictures in `doc/` |
 | `make crossings`, `make review` | benches outside sign-off at the crossings of the ranges and for the plan review |
 
-A whole `make check` took 57 minutes on 8 cores, and an `adc_dc` run about 21 minutes.
+A whole `make check` took 31.5 minutes on 8 cores, and an `adc_dc` run about 15 minutes.
