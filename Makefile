@@ -7,7 +7,7 @@ CELLS := bias ota bitblock comparator ladder clockgen
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/demica.toml
 
-.PHONY: all netlists cosim layout plots lines convert check test signoff pending crossings review clean
+.PHONY: all netlists cosim layout plots datasheet model_record lines convert check test signoff pending crossings review clean
 
 all: netlists cosim layout convert
 
@@ -39,6 +39,48 @@ plots: layout
 lines:
 	tclsh scripts/switch_lines.tcl
 
+# Datasheet curves from typical runs outside sign-off, committed with this target. The
+# residue transfer takes pair B's parameters as the model bench printed them at typical
+# (signoff sim of model, core extracted).
+PLOTS := build/plots
+RESIDUE_SLOPE := 2.0009
+RESIDUE_OFFSET := -0.000148512
+THRESHOLD_HI := 0.0993
+THRESHOLD_LO := -0.0993
+datasheet: netlists cosim layout plots
+	signoff sim $(CONFIG) ota_ac --corner typical -j 1 --samples 0 --out $(PLOTS)/ota_ac
+	gnuplot -c scripts/plot_ota_loop.gp $(PLOTS)/ota_ac/spec/ota_ac/typical/ota_loop.txt doc/ota_loop.png
+	signoff sim $(CONFIG) wakeup --corner typical -j 1 --samples 0 --out $(PLOTS)/wakeup
+	gnuplot -c scripts/plot_wakeup.gp $(PLOTS)/wakeup/spec/wakeup/typical/wakeup_wave.txt doc/wakeup.png
+	gnuplot -c scripts/plot_residue.gp doc/residue_transfer.png $(RESIDUE_SLOPE) $(RESIDUE_OFFSET) $(THRESHOLD_HI) $(THRESHOLD_LO)
+
+# The model's linearity and spectrum outside CI, to build/model_record and two pictures in
+# doc/. TYPICAL_MODEL holds the bit block and comparator parameters as the model bench printed
+# them at typical (signoff sim of model, core extracted) and the noise of
+# benches/bitblock_noise.sp at typical (estimates from .noise, in volts). Cycle 1 and each
+# gain-2 cycle carry the OTA's noise and the kT/C of the pair that samples their output.
+MODEL_RECORD := build/model_record
+IDEAL_MODEL := +sample_noise_rms=0 +residue_noise_rms=0
+TYPICAL_MODEL := +gain1=0.999669 +offset1=-4.165e-05 +slope_a=1.99983 +offset_a=0.000118611 \
+	+slope_b=2.0009 +offset_b=-0.000148512 +threshold_hi=0.0993 +threshold_lo=-0.0993 \
+	+sample_noise_rms=72.684e-6 +cycle1_noise_rms=179.7e-6 +residue_noise_rms=209.7e-6
+
+# The histogram's sine is 0.5 dB over full scale so that it reaches both end codes.
+HISTOGRAM := +points=262144 +cycles=409 +amplitude_dbfs=0.5
+
+model_record:
+	@mkdir -p $(MODEL_RECORD)
+	iverilog -g2012 -o $(MODEL_RECORD)/model_tone.vvp rtl/sequencer.sv rtl/adc_model.sv benches/model_tone.sv
+	vvp -n $(MODEL_RECORD)/model_tone.vvp +codes=$(MODEL_RECORD)/ideal_histogram.txt $(HISTOGRAM) $(IDEAL_MODEL) >$(MODEL_RECORD)/ideal_histogram.log
+	vvp -n $(MODEL_RECORD)/model_tone.vvp +codes=$(MODEL_RECORD)/typical_histogram.txt $(HISTOGRAM) $(TYPICAL_MODEL) >$(MODEL_RECORD)/typical_histogram.log
+	tclsh scripts/linearity.tcl $(MODEL_RECORD)/ideal_histogram.txt $(MODEL_RECORD)/ideal_linearity.txt >$(MODEL_RECORD)/ideal_linearity_figures.txt
+	tclsh scripts/linearity.tcl $(MODEL_RECORD)/typical_histogram.txt $(MODEL_RECORD)/typical_linearity.txt >$(MODEL_RECORD)/typical_linearity_figures.txt
+	tclsh benches/model_sndr.tcl -folder $(MODEL_RECORD)/ideal_tone $(IDEAL_MODEL) >$(MODEL_RECORD)/ideal_tone_figures.txt
+	tclsh benches/model_sndr.tcl -folder $(MODEL_RECORD)/typical_tone $(TYPICAL_MODEL) >$(MODEL_RECORD)/typical_tone_figures.txt
+	@tail -n +1 $(MODEL_RECORD)/*_figures.txt
+	gnuplot -c scripts/plot_linearity.gp $(MODEL_RECORD) doc/model_dnl_inl.png
+	gnuplot -c scripts/plot_spectrum.gp $(MODEL_RECORD) doc/model_spectrum.png
+
 cosim: build/sequencer.vvp
 
 build/sequencer.vvp: rtl/sequencer.sv
@@ -48,7 +90,7 @@ build/sequencer.vvp: rtl/sequencer.sv
 convert: netlists cosim
 	signoff sim $(CONFIG) adc_dc --corner typical
 
-test:
+test: netlists
 	tclsh tests/run.tcl
 
 signoff: netlists cosim layout

@@ -94,6 +94,15 @@ let zero1 = 1000*(o1_0 + o1_1)/2
 let zero2 = 1000*((o2_0 + o2_1)/2 - (o1_0 + o1_1))
 echo "cycle1_output_zero_mv = $&zero1"
 echo "residue_zero_mv = $&zero2"
+
+* each cycle as a line, output = gain * input + offset, for the model, whose cycle-1
+* offset is cycle1_output_zero_mv
+let gain1 = (o1_0 - o1_1)/0.4
+let offset_b = 1000*((o2_0 + o2_1)/2 - slope_b*(o1_0 + o1_1)/2)
+let offset_a = 1000*((o3_2 + o3_3)/2 - slope_a*(o2_2 + o2_3)/2)
+echo "gain_cycle1 = $&gain1"
+echo "offset_pair_a_mv = $&offset_a"
+echo "offset_pair_b_mv = $&offset_b"
 .endc
 
 .end

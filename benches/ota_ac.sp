@@ -131,6 +131,8 @@ let loop2_db = db(loop2)
 let loop1_deg = 180/pi*cph(loop1)
 let loop2_deg = 180/pi*cph(loop2)
 let open1_db = db(loop1/ac1.beta1)
+* loop gain of both feedback configurations for the datasheet plot
+wrdata ota_loop.txt loop1_db loop1_deg loop2_db loop2_deg
 meas ac gain_at_dc find loop1_db at=0.01
 meas ac cross1 when loop1_db=0
 meas ac phase1 find loop1_deg at=cross1

@@ -42,6 +42,8 @@ xdut avdd dvdd 0 vinp vinn vrefp vrefn vcm clk pd
 * each corner, in half the time.
 option reltol=1e-3
 tran 0.5n 38u 0 10n
+* the waveform for the datasheet plot, from PD release to the third code
+wrdata wakeup_wave.txt v(pd) v(ready) v(done) v(xdut.xcore.outp) v(xdut.xcore.outn)
 let tc = 833.333n
 let t0 = 2.5u
 let tpd = t0 + 2*tc - 10n

@@ -116,8 +116,9 @@ loads before the core was drawn.
        and the host must hold PD high while either supply ramps, as the README
        states.
      - ``wakeup`` ramps the supplies with PD high before releasing it.
-       ``sequencer_reset``, which applies PD from time zero in Icarus, is
-       still to come.
+       ``sequencer_reset`` holds PD from time zero in Icarus and samples all
+       18 output bits after every clock edge for 16 periods. It found no
+       unknown output (``signoff sim``, the sign-off's own rows).
    * - R7
      - Phase margin was budgeted at beta 0.45 into 2.1 pF, while the real
        gain-2 load is about 2.7 pF. In cycle 1 both capacitors are in
@@ -193,5 +194,8 @@ loads before the core was drawn.
        10 ns before an edge. ``make review`` runs it at typical with PD
        falling 10 ns after a rising edge. READY came at 4.157 us and the
        first code at 14.157 us, 43 ns inside both limits, and the first code
-       equalled the third. ``sequencer_bench``, which checks both edges
-       exactly, is still to come.
+       equalled the third. ``sequencer_bench`` checks READY on exactly the
+       fifth edge with PD falling 1 ns before an edge, 1 ns after one and
+       between edges, and found no failure. A PD release inside the first
+       wake flop's recovery time could still count its edge late, which no
+       RTL simulation shows, and then READY would come near 4.17 us.

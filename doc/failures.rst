@@ -123,3 +123,15 @@ takes PD at the DVDD level, so 0.24 V of gate drive is left on it. The
 ``comparator`` 131 nA. This is not mended. The host rule that both supplies
 come from one regulator keeps the macro out of this case, and the item is
 listed in ``signoff/pending``.
+
+Model comparator set after power-down
+-------------------------------------
+
+The first model scheduled each comparator output 3 ns after the falling
+edge with a delayed non-blocking assignment, and PD cleared the outputs in
+the same block. A PD that rose inside those 3 ns was overtaken by the
+scheduled value, which left a comparator high in power-down. It was found
+by reading the model while the sequencer bench was written, since that bench
+raises PD 100 ns after an edge. The strobe now waits its 3 ns and sets the
+outputs only while PD is low, and a separate block clears them on either PD
+edge.

@@ -40,8 +40,9 @@ module sequencer (
     logic signed [10:0] digit;
 
     // Wake chain
-    // The first flop also synchronises the PD release. PD falling just before
-    // an edge counts that edge, so READY comes on the fifth edge.
+    // PD falling just before an edge counts that edge, so READY comes on the
+    // fifth edge. A PD release inside the first flop's recovery time may or may
+    // not count that edge, so READY can come one edge later, near 4.17 us.
     always_ff @(posedge clk or posedge pd) begin
         if (pd)
             wake <= '0;

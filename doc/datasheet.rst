@@ -1,0 +1,202 @@
+DEMICA datasheet
+================
+
+DEMICA is a 10-bit, 100 kS/s cyclic ADC hard macro in IHP SG13G2 for a wearable
+chip that sleeps between bursts of samples. One 1.5-bit bit block, two pairs of
+equal MIM capacitors around one fully differential OTA, is used ten times per
+conversion, and a SystemVerilog sequencer folds the ten redundant digits into
+the code. READY rises on the fifth CLK edge after PD falls, and the conversion
+that starts there is already valid.
+
+Every figure on this page names the run that made it and its netlist. "Last
+check" is the whole ``make check`` of the README's results, in which the OTA and
+the bit block were simulated as their extracted netlists and the bias, ladder,
+comparators and clock generator as schematics. "Model" figures come from the
+real-number model in ``rtl/adc_model.sv``.
+
+Block diagram
+-------------
+
+::
+
+             VREFP VREFN                                       CLK   PD
+               |     |                                          |     |
+            +--v-----v--+  tap_hi, tap_lo  +-------------+      |     |
+            |  ladder   |----------------->| comparators |      |     |
+            +-----------+                  |  hi and lo  |      |     |
+  VINP ---->+-----------------------+ outp |             | cmp  v     v
+  VINN ---->|        bitblock       |----->|             |--->+-----------+--> CODE[9:0]
+  VCM  ---->|  pairs A and B, OTA   | outn +------^------+    | sequencer |--> DONE
+            +----------^------------+             | strobe    |           |--> READY
+            +------+   | switch lines +-----------+---+       +-----+-----+
+            | bias |   +--------------|   clockgen    |<------------+
+            +------+                  +---------------+  run smp xfer sel_a dac_up dac_dn
+
+Pins
+----
+
+========== ========= =========================================================
+Pin        Direction Use
+========== ========= =========================================================
+AVDD       supply    analog supply, 1.08 to 1.32 V
+DVDD       supply    sequencer and switch drivers, from the same regulator as AVDD
+VSS        supply    ground
+VINP, VINN input     0.8 V peak-to-peak differential full scale around 0.6 V
+VREFP      input     0.8 V
+VREFN      input     0.4 V
+VCM        input     0.6 V
+CLK        input     1.2 MHz bit clock
+PD         input     high in power-down, and the sequencer's only reset
+CODE[9:0]  output    offset binary, valid while DONE is high
+DONE       output    high for one clock when a code is out
+READY      output    rises on the fifth rising CLK edge after PD falls
+========== ========= =========================================================
+
+Operation
+---------
+
+A conversion takes twelve CLK cycles, so one code comes every 10 us. In cycles
+11 and 0 pair A tracks the input, and the sample is taken at the falling edge
+that ends cycle 0. Cycle 1 puts the sample on the OTA output with both
+capacitors of pair A flipped around it. Each of cycles 2 to 10 doubles the
+residue of the cycle before on the other pair and subtracts the sub-DAC's
+D times Vref, where D in -1, 0, +1 is the decision of the two comparators at
++Vref/4 and -Vref/4. The comparators strobe just after each falling edge, and
+the sequencer registers their decision at the next rising edge. DONE rises on
+the twelfth edge after the start with the new code and stays high for one
+clock.
+
+::
+
+   CLK    _|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_
+   cycle    11 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |10 |11 | 0
+   smp    ~~~~~~~~~|___________________________________________|~~~~
+   xfer   _________|~~~|_________________________________________
+   DONE   ______________________________________________|~~~|_____
+   CODE   ===== previous ===================================X= new =
+
+In power-down every bias branch is cut, the OTA outputs and the capacitor
+plates are pulled to VSS, the comparators park in reset with their latches
+cleared, and the ladder is open. When PD falls the bias starts without a
+clock, the OTA settles around the cleared pair B, and READY rises on the fifth
+rising edge. The first conversion starts at that edge, so the first code comes
+twelve edges later.
+
+::
+
+   PD     ~~~~~~|_______________________________________________________
+   CLK    _|~|_|~|_|~|_|~|_|~|_|~|_|~|_     ...     _|~|_|~|_
+   edge         1   2   3   4   5                    16  17
+   READY  ______________________|~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   DONE   ________________________________  ...  ________|~~~|_______
+
+PD is the only reset, so the host holds it high while either supply ramps.
+AVDD and DVDD must come from one regulator: with AVDD at 1.32 V and DVDD at
+1.08 V the first PD inverter of each analog cell conducts, and the AVDD current
+in power-down reached 1.58 uA at ff and 70 C (``make review``, schematic).
+
+Transfer function
+-----------------
+
+The code is offset binary. With the ten digits D1 to D10 taken MSB first,
+S = D1 2^9 + D2 2^8 + ... + D10 and CODE = (S + 1024) / 2 rounded down, which
+always lies in 0 to 1023. One LSB is 0.8 V / 1024 = 0.78125 mV, and an ideal
+converter gives CODE = floor(512.5 + 1280 Vin) for a differential input Vin in
+volts, so -0.375 V gives 32 and +0.375 V gives 992.
+
+No phase stores the OTA offset, so the converter digitises the input plus
+about 3.3 times the OTA offset. The residue at zero input spread over 1.82 mV
+(one sigma) in the ten typical mismatch samples of ``bitblock_dc`` in the last
+check.
+
+Electrical characteristics
+--------------------------
+
+Typical is tt, 1.2 V, 27 C. The other two corners are slow_cold (ss, 1.08 V,
+0 C, passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs). Minimum and
+maximum are over the three corners.
+
+===================================== ========= ========= ========= ============ ===================================
+Figure                                Min       Typical   Max       Limit        Run and netlist
+===================================== ========= ========= ========= ============ ===================================
+OTA DC gain                           83.1 dB   84.1 dB   84.1 dB   73 dB min    last check, ota_ac, OTA extracted
+OTA phase margin, worse loop          63.5 deg  64.5 deg  64.5 deg  60 deg min   last check, ota_ac, OTA extracted
+OTA unity-gain frequency, open loop             16.7 MHz                         last check, ota_ac, OTA extracted
+CMFB phase margin                     74.1 deg  74.3 deg  74.7 deg  45 deg min   last check, ota_ac, OTA extracted
+Bias start-up to 1%                   0.41 us   0.45 us   0.55 us   1 us max     last check, bias_startup, schematic
+Residue slope error, nominal          0.023 %   0.045 %   0.045 %   0.15 % max   last check, bitblock_dc, core extracted
+Residue slope error, worst seed         0.064 %   0.089 %   0.089 %   0.15 % max   last check, bitblock_dc, core extracted
+Residue settling error in 400 ns      0.0001 %  0.0002 %  0.015 %   0.05 % max   last check, bitblock_settle, core extracted
+Eight DC inputs, worst error          0.72 LSB  0.72 LSB  0.72 LSB  2 LSB max    last check, adc_dc, core extracted
+READY after PD falls                  3.34 us   3.34 us   3.34 us   4.2 us max   last check, wakeup, core extracted
+First code after PD falls             13.34 us  13.34 us  13.34 us  14.2 us max  last check, wakeup, core extracted
+First conversion against settled      0 LSB     0 LSB     0 LSB     2 LSB max    last check, wakeup, core extracted
+Active power                          101.7 uW  157.5 uW  249.7 uW  240 uW typ   last check (typical), wakeup
+AVDD current in power-down            0.0004 uA 0.007 uA  0.152 uA  1 uA max     last check, pd_current, core extracted
+DVDD current in power-down                                1.02 uA                last check, pd_current, fast_hot
+===================================== ========= ========= ========= ============ ===================================
+
+The model's figures come from ``make model_record`` with the typical
+parameters that the ``model`` bench printed (``signoff sim``, core extracted)
+and the noise of ``benches/bitblock_noise.sp`` at typical, all estimates from
+.noise. Cycle 1 carries 180 uV rms and each gain-2 cycle 210 uV rms at its
+output, the OTA's noise with the kT/C of the pair that samples it, and the
+input sample 73 uV rms.
+
+===================================== ========= ============================================
+Model figure                          Typical   Run
+===================================== ========= ============================================
+Agreement with the transistor codes   0.84 LSB  signoff sim of model, 1.00 LSB at the others
+SNDR, tone near fs/10, -1 dBFS        57.9 dB   make model_record, seed 1
+SFDR                                  81.7 dB   make model_record, seed 1
+ENOB                                  9.33 bit  make model_record, seed 1
+Worst DNL                             0.17 LSB  make model_record, sine histogram
+Worst INL                             0.15 LSB  make model_record, sine histogram
+===================================== ========= ============================================
+
+The SNDR misses the specification's stretch figure of 58 dB. Without noise the
+model gives 60.96 dB, so noise sets it. The DNL and INL are mostly the scatter
+of about 200 hits a code under that noise.
+
+The active power limit holds at typical alone. Its slow_cold and fast_hot
+figures are from the plain ngspice ``wakeup`` runs, core extracted, that
+checked the step limit and tolerance of that deck (README, sign-off time).
+The first conversion's code equals that of a settled conversion of the same
+input at every corner.
+
+Main curves
+-----------
+
+Each picture is written by the make target that it names.
+
+.. image:: ota_loop.png
+
+OTA loop gain and phase at typical in both feedback configurations of the bit
+block, as ``ota_ac`` computes them from its Tian injections (``make datasheet``,
+``signoff sim`` at typical, OTA extracted). The crossovers are at 8.5 MHz in the gain-2 cycle and
+15.9 MHz in cycle 1, with 73.3 and 64.5 degrees of phase margin.
+
+.. image:: residue_transfer.png
+
+Residue transfer of one gain-2 cycle of the model with pair B's typical
+parameters from the ``model`` bench, against the ideal 2 Vin - D Vref
+(``make datasheet``).
+
+.. image:: wakeup.png
+
+PD release, READY and the first three DONE pulses with the OTA outputs, from
+``wakeup`` (``make datasheet``, ``signoff sim`` at typical, core extracted).
+
+.. image:: model_dnl_inl.png
+
+DNL and INL over every code from the model with typical parameters and noise,
+from a sine histogram of 262,144 conversions (``make model_record``).
+
+.. image:: model_spectrum.png
+
+Output spectrum of the model at typical for a tone near fs/10, 4096
+conversions with coherent sampling (``make model_record``).
+
+.. image:: bitblock_layout.png
+
+The drawn bit block with its OTA at the bottom (``make plots``).

@@ -21,8 +21,8 @@ and the conversion started there is already valid.
            +------+                  +---------------+  run smp xfer sel_a dac_up dac_dn
 ```
 
-The bit block and its OTA are drawn in Magic (`doc/layout.rst`), and every bench simulates
-their extracted netlist. The cell ports and the switch plan are in `doc/core.rst`, the plan
+The datasheet is `doc/datasheet.rst`. The bit block and its OTA are drawn in Magic
+(`doc/layout.rst`), and every bench simulates their extracted netlist. The cell ports and the switch plan are in `doc/core.rst`, the plan
 review's findings and their tests in `doc/design_review.rst`, the runs at the crossings of the
 specification's ranges in `doc/crossings.rst`, and the design faults met so far in
 `doc/failures.rst`.
@@ -132,7 +132,9 @@ sigma, 10 seeds).
 
 The project needs ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Magic, Netgen,
 KLayout (and its Python module under `$PYTHON_EXE` for the layout pictures), tclsh with
-tcllib, GNU make and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off
+tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and OpenROAD with Yosys and the
+OpenROAD flow scripts under `$FLOW_HOME` for the sequencer's flow. The datasheet pictures
+need gnuplot. It also needs `signoff`, the sign-off
 command, which judges every row against the specification. The last line of
 `signoff run` decides, and only SIGNOFF PASS is signed off.
 
@@ -143,6 +145,8 @@ command, which judges every row against the specification. The last line of
 | `make test` | the tests of the Tcl measurement scripts alone |
 | `make layout` | the drawn core, `build/layout/ota.gds` and `build/layout/bitblock.gds` |
 | `make plots` | the layout pictures in `doc/` |
+| `make datasheet` | the datasheet's OTA loop, wake-up and residue pictures, from typical runs outside sign-off |
+| `make lines` | the switch lines of the bit block's own settling bench, from `scripts/switch_lines.tcl` |
 | `make crossings`, `make review` | benches outside sign-off at the crossings of the ranges and for the plan review |
 
 A whole `make check` took 31.5 minutes on 8 cores, and an `adc_dc` run about 15 minutes.
