@@ -136,26 +136,29 @@ AVDD current in power-down            0.0004 uA 0.007 uA  0.152 uA  1 uA max    
 DVDD current in power-down                                1.02 uA                last check, pd_current, fast_hot
 ===================================== ========= ========= ========= ============ ===================================
 
-The model's figures come from ``make model_record`` with the typical
-parameters that the ``model`` bench printed (``signoff sim``, core extracted)
-and the noise of ``benches/bitblock_noise.sp`` at typical, all estimates from
-.noise. Cycle 1 carries 180 uV rms and each gain-2 cycle 210 uV rms at its
+The agreement and the SNDR come from the ``model`` bench of the last check,
+the other model figures from ``make model_record`` with the typical parameters
+that the bench printed and the noise of ``benches/bitblock_noise.sp`` at
+typical, all estimates from .noise. Cycle 1 carries 180 uV rms and each gain-2 cycle 210 uV rms at its
 output, the OTA's noise with the kT/C of the pair that samples it, and the
 input sample 73 uV rms.
 
 ===================================== ========= ============================================
 Model figure                          Typical   Run
 ===================================== ========= ============================================
-Agreement with the transistor codes   0.84 LSB  signoff sim of model, 1.00 LSB at the others
-SNDR, tone near fs/10, -1 dBFS        57.9 dB   make model_record, seed 1
+Agreement with the transistor codes   0.84 LSB  last check, model bench, 1.00 LSB at the others
+SNDR, tone near fs/10, -1 dBFS        57.9 dB   last check, 58.3 and 57.4 dB at the others
 SFDR                                  81.7 dB   make model_record, seed 1
 ENOB                                  9.33 bit  make model_record, seed 1
 Worst DNL                             0.17 LSB  make model_record, sine histogram
 Worst INL                             0.15 LSB  make model_record, sine histogram
 ===================================== ========= ============================================
 
-The SNDR misses the specification's stretch figure of 58 dB. Without noise the
-model gives 60.96 dB, so noise sets it. The DNL and INL are mostly the scatter
+The SNDR misses the specification's stretch figure of 58 dB at typical and
+fast_hot. Without noise the model gives 60.96 dB, so noise sets it. The
+agreement sits on its 1 LSB limit at slow_cold and fast_hot, where the
+transistors give one code less than the model at -0.1015, -0.0985 and
+-0.0305 V. The DNL and INL are mostly the scatter
 of about 200 hits a code under that noise.
 
 The active power limit holds at typical alone. Its slow_cold and fast_hot

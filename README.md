@@ -30,11 +30,13 @@ specification's ranges in `doc/crossings.rst`, and the design faults met so far 
 ## Results
 
 Every figure below comes from the last `make check`, run by `.ci/run` on a clean clone with
-an empty HOME, in 31.5 minutes on 8 cores. The OTA and the bit block are simulated as their
+an empty HOME, in 51 minutes on 8 cores. The OTA and the bit block are simulated as their
 extracted netlists (capacitance only, from `signoff/bitblock.toml`'s Magic extraction), and the
 bias, ladder, comparators and clock generator as their xschem schematics with estimated wire
-loads. In the same run both drawn cells passed DRC and LVS, and both planted faults were caught.
-Rows that are not met, or not built yet, are in `signoff/pending` with their reasons.
+loads. The model rows come from the real-number model in `rtl/adc_model.sv`, whose parameters
+the `model` bench takes from its own block simulations at each corner. In the same run both
+drawn cells passed DRC and LVS, all four planted faults were caught, and both configurations
+ended in SIGNOFF PASS. What is not met is in `signoff/pending` with its reason.
 
 | Row | Specification | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -52,8 +54,19 @@ Rows that are not met, or not built yet, are in `signoff/pending` with their rea
 | first_code_time | at most 14.2 us | 13.34 us | 13.34 us | 13.34 us | wakeup |
 | active_power | at most 240 uW | 157.5 uW | | | wakeup |
 | pd_current | at most 1 uA | 0.007 uA | 0.0004 uA | 0.152 uA | pd_current |
+| model_agreement | at most 1 LSB | 0.838 LSB | 1.000 LSB | 1.000 LSB | model |
+| model_residue_upper | 195.9 to 196.1 mV | 195.98 mV | | | model_residue |
+| model_residue_lower | -196.1 to -195.9 mV | -195.98 mV | | | model_residue |
+| sndr (stretch) | at least 58 dB | 57.91 dB | 58.27 dB | 57.36 dB | model |
+| sequencer_bench | 0 failures | 0 | | | sequencer_bench |
+| sequencer_reset | 0 unknown outputs | 0 | | | sequencer_reset |
+| flow_violations | 0 | 0 | | | sequencer_flow |
+| flow_setup_slack | at least 0 ns | 2.07 ns | | | sequencer_flow |
+| flow_hold_slack | at least 0 ns | 0.08 ns | | | sequencer_flow |
 
-`residue_settling` is judged twice. `signoff/demica.toml` runs the core inside the analog
+`model_agreement` sits on its limit at slow_cold and fast_hot, where the transistors give one
+code less than the model at -0.1015, -0.0985 and -0.0305 V. `sndr` is a stretch row and
+gates nothing. `residue_settling` is judged twice. `signoff/demica.toml` runs the core inside the analog
 core, and `signoff/bitblock.toml` runs the bit block alone with its bias and switch lines from
 the bench (`doc/layout.rst`), so that only drawn cells are simulated. In the same run the
 second gave 0.0002 %, 0.0002 % and 0.016 % on the extracted netlist, and signed off with
@@ -73,11 +86,14 @@ apart, missed its row (`doc/design_review.rst`).
 
 `signoff run` starts the benches in the order of the locked rows, so the 33 runs of
 `bitblock_dc` (nominal and 10 mismatch samples at each corner) go before `adc_dc` and
-`wakeup`. The last whole `make check` took 31.5 minutes on 8 cores, against 57 minutes before
-the changes below, so it misses the specification's 30-minute aim by 1.5 minutes. For part of
-that run the machine also carried single-threaded tool runs of other work, and one ngspice run
-in its last four minutes. The 33 `bitblock_dc` runs took about 3 minutes each and still go
-first, so `adc_dc` (about 15 minutes a corner) started 16 minutes into the run.
+`wakeup`. The last whole `make check` took 51 minutes on 8 cores, which misses the
+specification's 30-minute aim by 21 minutes. The 33 `bitblock_dc` runs took about 3 minutes
+each and went first, so `adc_dc` (about 13 minutes a corner) started 17 minutes into the run.
+The `model` bench converts the eight inputs once more on transistors in its own `adc_dc` run,
+so at about 17 minutes a corner it started 25 minutes in and ended at 43 minutes. The four
+planted faults then took 6.6 minutes, most of it the three `bitblock_dc` runs of the capacitor
+fault. The run before the model was added took 31.5 minutes, against 57 minutes before the
+changes below.
 
 Each change below was checked at every corner on the extracted core, in plain ngspice on the
 decks that signoff wrote or in `signoff sim`, on a machine shared with four to nine other
@@ -149,4 +165,4 @@ command, which judges every row against the specification. The last line of
 | `make lines` | the switch lines of the bit block's own settling bench, from `scripts/switch_lines.tcl` |
 | `make crossings`, `make review` | benches outside sign-off at the crossings of the ranges and for the plan review |
 
-A whole `make check` took 31.5 minutes on 8 cores, and an `adc_dc` run about 15 minutes.
+A whole `make check` took 51 minutes on 8 cores, and an `adc_dc` run about 13 minutes.
