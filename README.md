@@ -29,8 +29,8 @@ specification's ranges in `doc/crossings.rst`, and the design faults met so far 
 
 ## Results
 
-Every figure below comes from the last `make check`, run by `.ci/run` on a clean clone with
-an empty HOME, in 51 minutes on 8 cores. The OTA and the bit block are simulated as their
+Every figure below comes from the last `make check`, run by `.ci/run` on a clean clone of
+commit 0d20d2a with an empty HOME, in 51 minutes on 8 cores. The OTA and the bit block are simulated as their
 extracted netlists (capacitance only, from `signoff/bitblock.toml`'s Magic extraction), and the
 bias, ladder, comparators and clock generator as their xschem schematics with estimated wire
 loads. The model rows come from the real-number model in `rtl/adc_model.sv`, whose parameters
@@ -38,31 +38,31 @@ the `model` bench takes from its own block simulations at each corner. In the sa
 drawn cells passed DRC and LVS, all four planted faults were caught, and both configurations
 ended in SIGNOFF PASS. What is not met is in `signoff/pending` with its reason.
 
-| Row | Specification | typical | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| ota_dc_gain | at least 73 dB | 84.1 dB | 83.8 dB | 83.1 dB | ota_ac |
-| ota_phase_margin | at least 60 deg | 64.5 deg | 64.4 deg | 63.5 deg | ota_ac |
-| cmfb_phase_margin | at least 45 deg | 74.3 deg | 74.7 deg | 74.1 deg | ota_ac |
-| bias_startup | at most 1 us | 0.45 us | 0.55 us | 0.41 us | bias_startup |
-| residue_slope | 2 +/- 0.15 % | 0.045 % | 0.023 % | 0.034 % | bitblock_dc |
-| residue_slope_mismatch | 2 +/- 0.15 %, worst of 10 seeds | 0.089 % | 0.064 % | 0.080 % | bitblock_dc |
-| residue_settling | at most 0.05 % | 0.0002 % | 0.0001 % | 0.015 % | bitblock_settle |
-| convert_typical | at most 2 LSB | 0.72 LSB | | | adc_dc |
-| dc_inputs | at most 2 LSB | 0.72 LSB | 0.72 LSB | 0.72 LSB | adc_dc |
-| ready_time | at most 4.2 us | 3.34 us | 3.34 us | 3.34 us | wakeup |
-| first_conversion | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | wakeup |
-| first_code_time | at most 14.2 us | 13.34 us | 13.34 us | 13.34 us | wakeup |
-| active_power | at most 240 uW | 157.5 uW | | | wakeup |
-| pd_current | at most 1 uA | 0.007 uA | 0.0004 uA | 0.152 uA | pd_current |
-| model_agreement | at most 1 LSB | 0.838 LSB | 1.000 LSB | 1.000 LSB | model |
-| model_residue_upper | 195.9 to 196.1 mV | 195.98 mV | | | model_residue |
-| model_residue_lower | -196.1 to -195.9 mV | -195.98 mV | | | model_residue |
-| sndr (stretch) | at least 58 dB | 57.91 dB | 58.27 dB | 57.36 dB | model |
-| sequencer_bench | 0 failures | 0 | | | sequencer_bench |
-| sequencer_reset | 0 unknown outputs | 0 | | | sequencer_reset |
-| flow_violations | 0 | 0 | | | sequencer_flow |
-| flow_setup_slack | at least 0 ns | 2.07 ns | | | sequencer_flow |
-| flow_hold_slack | at least 0 ns | 0.08 ns | | | sequencer_flow |
+| Row | Specification | typical | slow_cold | fast_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| ota_dc_gain | at least 73 dB | 84.1 dB | 83.8 dB | 83.1 dB | ota_ac | OTA extracted |
+| ota_phase_margin | at least 60 deg | 64.5 deg | 64.4 deg | 63.5 deg | ota_ac | OTA extracted |
+| cmfb_phase_margin | at least 45 deg | 74.3 deg | 74.7 deg | 74.1 deg | ota_ac | OTA extracted |
+| bias_startup | at most 1 us | 0.45 us | 0.55 us | 0.41 us | bias_startup | schematic |
+| residue_slope | 2 +/- 0.15 % | 0.045 % | 0.023 % | 0.034 % | bitblock_dc | core extracted |
+| residue_slope_mismatch | 2 +/- 0.15 %, worst of 10 seeds | 0.089 % | 0.064 % | 0.080 % | bitblock_dc | core extracted |
+| residue_settling | at most 0.05 % | 0.0002 % | 0.0001 % | 0.015 % | bitblock_settle | core extracted |
+| convert_typical | at most 2 LSB | 0.72 LSB | | | adc_dc | core extracted |
+| dc_inputs | at most 2 LSB | 0.72 LSB | 0.72 LSB | 0.72 LSB | adc_dc | core extracted |
+| ready_time | at most 4.2 us | 3.34 us | 3.34 us | 3.34 us | wakeup | core extracted |
+| first_conversion | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | wakeup | core extracted |
+| first_code_time | at most 14.2 us | 13.34 us | 13.34 us | 13.34 us | wakeup | core extracted |
+| active_power | at most 240 uW | 157.5 uW | | | wakeup | core extracted |
+| pd_current | at most 1 uA | 0.007 uA | 0.0004 uA | 0.152 uA | pd_current | core extracted |
+| model_agreement | at most 1 LSB | 0.838 LSB | 1.000 LSB | 1.000 LSB | model | model against core extracted |
+| model_residue_upper | 195.9 to 196.1 mV | 195.98 mV | | | model_residue | model |
+| model_residue_lower | -196.1 to -195.9 mV | -195.98 mV | | | model_residue | model |
+| sndr (stretch) | at least 58 dB | 57.91 dB | 58.27 dB | 57.36 dB | model | model, noise from .noise of the OTA extracted |
+| sequencer_bench | 0 failures | 0 | | | sequencer_bench | RTL |
+| sequencer_reset | 0 unknown outputs | 0 | | | sequencer_reset | RTL |
+| flow_violations | 0 | 0 | | | sequencer_flow | routed sequencer |
+| flow_setup_slack | at least 0 ns | 2.07 ns | | | sequencer_flow | routed sequencer |
+| flow_hold_slack | at least 0 ns | 0.08 ns | | | sequencer_flow | routed sequencer |
 
 `model_agreement` sits on its limit at slow_cold and fast_hot, where the transistors give one
 code less than the model at -0.1015, -0.0985 and -0.0305 V. `sndr` is a stretch row and
