@@ -40,8 +40,8 @@ lines:
 	tclsh scripts/switch_lines.tcl
 
 # Datasheet curves from typical runs outside sign-off, committed with this target. The
-# residue transfer takes pair B's parameters as the model bench printed them at typical
-# (signoff sim of model, core extracted).
+# residue transfer takes pair B's parameters as the adc_dc bench printed them at typical
+# (signoff sim of adc_dc, core extracted).
 PLOTS := build/plots
 RESIDUE_SLOPE := 2.0009
 RESIDUE_OFFSET := -0.000148512
@@ -55,8 +55,8 @@ datasheet: netlists cosim layout plots
 	gnuplot -c scripts/plot_residue.gp doc/residue_transfer.png $(RESIDUE_SLOPE) $(RESIDUE_OFFSET) $(THRESHOLD_HI) $(THRESHOLD_LO)
 
 # The model's linearity and spectrum outside CI, to build/model_record and two pictures in
-# doc/. TYPICAL_MODEL holds the bit block and comparator parameters as the model bench printed
-# them at typical (signoff sim of model, core extracted) and the noise of
+# doc/. TYPICAL_MODEL holds the bit block and comparator parameters as the adc_dc bench printed
+# them at typical (signoff sim of adc_dc, core extracted) and the noise of
 # benches/bitblock_noise.sp at typical (estimates from .noise, in volts). Cycle 1 and each
 # gain-2 cycle carry the OTA's noise and the kT/C of the pair that samples their output.
 MODEL_RECORD := build/model_record
@@ -87,8 +87,10 @@ build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-convert: netlists cosim
-	signoff sim $(CONFIG) adc_dc --corner typical
+# The eight inputs at typical, transistor and model codes side by side
+convert: netlists cosim layout
+	signoff sim $(CONFIG) adc_dc --corner typical --out build/convert
+	@cat build/convert/spec/adc_dc/typical/codes_side_by_side.txt
 
 test: netlists
 	tclsh tests/run.tcl

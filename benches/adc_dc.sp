@@ -1,13 +1,15 @@
-DEMICA eight DC inputs at one corner
-* Each input is converted by the conversion that starts after the input settles, and every
-* code is read at the middle of its DONE pulse. The post script removes the endpoint line.
+DEMICA DC inputs at one corner
+* Four inputs are converted, each by the conversion that starts after it settles, and every
+* code is read at the middle of its DONE pulse. benches/adc_dc.tcl runs the deck once for
+* the four lower and once for the four upper inputs of the eight.
 
 .include "$ROOT/spice/adc_analog.spice"
 .include "$ROOT/spice/demica.spice"
 .model sequencer_model d_cosim simulation="ivlng" delay=0.1n sim_args=["$ROOT/build/sequencer.vvp"]
 
 .param tclk=833.333n t0=100n
-.param v1=-0.375 v2=-0.1015 v3=-0.0985 v4=-0.0305 v5=0.0985 v6=0.1015 v7=0.2535 v8=0.375
+.param in1=-0.375 in2=-0.1015 in3=-0.0985 in4=-0.0305
+.csparam in1={in1} in2={in2} in3={in3} in4={in4}
 
 * supplies and references from the bench
 vavdd avdd 0 {vdd}
@@ -23,8 +25,8 @@ vpd pd_src 0 pwl(0 {dvdd} {t0+2*tclk-11n} {dvdd} {t0+2*tclk-9n} 0)
 rpd pd_src pd 100
 
 * input source, 1 kOhm a side, changed while pair A is not tracking
-vinp vinp_src 0 pwl(0 {0.6+ v1/2} {t0+11*tclk} {0.6+ v1/2} {t0+11*tclk+10n} {0.6+ v2/2} {t0+23*tclk} {0.6+ v2/2} {t0+23*tclk+10n} {0.6+ v3/2} {t0+35*tclk} {0.6+ v3/2} {t0+35*tclk+10n} {0.6+ v4/2} {t0+47*tclk} {0.6+ v4/2} {t0+47*tclk+10n} {0.6+ v5/2} {t0+59*tclk} {0.6+ v5/2} {t0+59*tclk+10n} {0.6+ v6/2} {t0+71*tclk} {0.6+ v6/2} {t0+71*tclk+10n} {0.6+ v7/2} {t0+83*tclk} {0.6+ v7/2} {t0+83*tclk+10n} {0.6+ v8/2})
-vinn vinn_src 0 pwl(0 {0.6- v1/2} {t0+11*tclk} {0.6- v1/2} {t0+11*tclk+10n} {0.6- v2/2} {t0+23*tclk} {0.6- v2/2} {t0+23*tclk+10n} {0.6- v3/2} {t0+35*tclk} {0.6- v3/2} {t0+35*tclk+10n} {0.6- v4/2} {t0+47*tclk} {0.6- v4/2} {t0+47*tclk+10n} {0.6- v5/2} {t0+59*tclk} {0.6- v5/2} {t0+59*tclk+10n} {0.6- v6/2} {t0+71*tclk} {0.6- v6/2} {t0+71*tclk+10n} {0.6- v7/2} {t0+83*tclk} {0.6- v7/2} {t0+83*tclk+10n} {0.6- v8/2})
+vinp vinp_src 0 pwl(0 {0.6+ in1/2} {t0+11*tclk} {0.6+ in1/2} {t0+11*tclk+10n} {0.6+ in2/2} {t0+23*tclk} {0.6+ in2/2} {t0+23*tclk+10n} {0.6+ in3/2} {t0+35*tclk} {0.6+ in3/2} {t0+35*tclk+10n} {0.6+ in4/2})
+vinn vinn_src 0 pwl(0 {0.6- in1/2} {t0+11*tclk} {0.6- in1/2} {t0+11*tclk+10n} {0.6- in2/2} {t0+23*tclk} {0.6- in2/2} {t0+23*tclk+10n} {0.6- in3/2} {t0+35*tclk} {0.6- in3/2} {t0+35*tclk+10n} {0.6- in4/2})
 rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
@@ -38,11 +40,11 @@ xdut avdd dvdd 0 vinp vinn vrefp vrefn vcm clk pd
 * At each corner a relative tolerance of 1e-3 gave the same eight codes as 1e-4, and a step
 * limit of 10 ns the same codes as 2 ns. The time points are spent on the clock edges.
 option reltol=1e-3
-tran 0.5n 85.8u 0 10n
+tran 0.5n 45.8u 0 10n
 shell rm -f codes.txt
-let k = 1
-foreach vin -0.375 -0.1015 -0.0985 -0.0305 0.0985 0.1015 0.2535 0.375
-  let t = 100n + (2 + 4 + 12*k)*833.333n + 416.667n
+foreach k 1 2 3 4
+  let vin = in$k
+  let t = 100n + (2 + 4 + 12*$k)*833.333n + 416.667n
   meas tran vhigh find v(dvdd) at=$&t
   meas tran vdone find v(done) at=$&t
   let code = 0
@@ -53,12 +55,11 @@ foreach vin -0.375 -0.1015 -0.0985 -0.0305 0.0985 0.1015 0.2535 0.375
     let weight = 2*weight
   end
   if vdone gt vhigh/2
-    echo "$vin $&code" >> codes.txt
+    echo "$&vin $&code" >> codes.txt
   else
-    echo "$vin no-done-pulse" >> codes.txt
+    echo "$&vin no-done-pulse" >> codes.txt
   end
-  echo "code_$&k = $&code"
-  let k = k + 1
+  echo "code_$k = $&code"
 end
 .endc
 

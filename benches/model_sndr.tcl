@@ -57,29 +57,37 @@ proc model_sndr::parameters {arguments} {
     return $parameters
 }
 
-# Converts the tone in folder and returns the figures of spectrum::analyse
-proc model_sndr::measure {parameters folder} {
+# Compiles the model and the sequencer with one bench of benches/ and runs it with the
+# parameters as plusargs, returning what it printed
+proc model_sndr::run_model {bench image codes parameters} {
     global root
-    file mkdir $folder
-    set image [file join $folder model_tone.vvp]
-    set codes [file join $folder tone_codes.txt]
-    file delete -force $codes
     set sources [list [file join $root rtl sequencer.sv] [file join $root rtl adc_model.sv] \
-        [file join $root benches model_tone.sv]]
+        [file join $root benches $bench.sv]]
     if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
-        error "iverilog failed on the tone bench: $message"
+        error "iverilog failed on $bench: $message"
     }
-
     set arguments [list +codes=$codes]
     dict for {name value} $parameters {
         lappend arguments +$name=$value
     }
     if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
-        error "the tone bench failed: $output"
+        error "$bench failed: $output"
     }
     if {[regexp -line {^.*(FATAL|ERROR|Error).*$} $output line]} {
-        error "the tone bench failed: $line"
+        error "$bench failed: $line"
     }
+    if {![file exists $codes]} {
+        error "$bench wrote no codes"
+    }
+    return $output
+}
+
+# Converts the tone in folder and returns the figures of spectrum::analyse
+proc model_sndr::measure {parameters folder} {
+    file mkdir $folder
+    set codes [file join $folder tone_codes.txt]
+    file delete -force $codes
+    run_model model_tone [file join $folder model_tone.vvp] $codes $parameters
 
     set points 4096
     if {[dict exists $parameters points]} {

@@ -1,7 +1,7 @@
 DEMICA wake-up, first conversion and active power at one corner
 * The supplies ramp with PD high, the clock starts, and PD falls 10 ns before a rising edge.
-* The first conversion is compared with the third of the same input, and active power is
-* taken over the third conversion.
+* The first conversion is compared with the second of the same input, and active power is
+* taken over the second conversion.
 
 .include "$ROOT/spice/adc_analog.spice"
 .include "$ROOT/spice/demica.spice"
@@ -41,8 +41,8 @@ xdut avdd dvdd 0 vinp vinn vrefp vrefn vcm clk pd
 * times within 0.1 ns, the same codes and the same power within 0.01% as 1e-4 and 2 ns at
 * each corner, in half the time.
 option reltol=1e-3
-tran 0.5n 38u 0 10n
-* the waveform for the datasheet plot, from PD release to the third code
+tran 0.5n 28u 0 10n
+* the waveform for the datasheet plot, from PD release to the second code
 wrdata wakeup_wave.txt v(pd) v(ready) v(done) v(xdut.xcore.outp) v(xdut.xcore.outn)
 let tc = 833.333n
 let t0 = 2.5u
@@ -92,8 +92,9 @@ foreach cycle 0 1 2 3 4 5 6 7 8 9 10 11
   echo "ota_out_diff_v_cycle$cycle = $&out_diff"
 end
 
-* codes of conversions 1 to 3, read in the middle of each DONE pulse
-foreach conversion 1 2 3
+* codes of conversions 1 and 2, read in the middle of each DONE pulse. At each corner the
+* third conversion gave the same code as the second and its power was within 0.003 uW.
+foreach conversion 1 2
   let tread = t0 + (6 + 12*$conversion)*tc + tc/2
   meas tran vdone find v(done) at=$&tread
   let code = 0
@@ -107,18 +108,18 @@ foreach conversion 1 2 3
   let done_$conversion = vdone gt half
   echo "code_$conversion = $&code"
 end
-let dones = done_1 + done_2 + done_3
+let dones = done_1 + done_2
 echo "done_pulses_read = $&dones"
-let first_code_error_lsb = abs(code_1 - code_3)
-if dones eq 3
+let first_code_error_lsb = abs(code_1 - code_2)
+if dones eq 2
   echo "first_code_error_lsb = $&first_code_error_lsb"
 else
   echo "no first_code_error_lsb: a DONE pulse is missing where a code was read"
 end
 
-* active power over the third conversion, references included
-let tstart = t0 + 30*tc
-let tend = t0 + 42*tc
+* active power over the second conversion, references included
+let tstart = t0 + 18*tc
+let tend = t0 + 30*tc
 meas tran iavdd avg i(vavdd) from=$&tstart to=$&tend
 meas tran idvdd avg i(vdvdd) from=$&tstart to=$&tend
 meas tran ivrefp avg i(vrefp) from=$&tstart to=$&tend

@@ -65,6 +65,11 @@ proc crossings::define {} {
         signoff_job crossings ${bench}_ff_1v32_0c $bench fast_hot at {temp=0}
     }
 
+    # The eight inputs where slow or fast MOS meets the low supply and the hot end. The
+    # bench runs its two transistor conversions and its block runs side by side.
+    signoff_job crossings adc_dc_ss_1v08_70c adc_dc slow_cold at {temp=70} cores 3
+    signoff_job crossings adc_dc_ff_1v08_70c adc_dc fast_hot at {vdd=1.08 dvdd=1.08} cores 3
+
     # Mixed passives, which --at cannot set
     foreach bench $benches {
         set edits [concat [passive_edits wcs bcs] \
@@ -78,8 +83,8 @@ proc crossings::define {} {
     }
 
     # R10: six mismatch runs of the whole converter beside the nominal ones
-    signoff_job review adc_dc_typical adc_dc typical samples 3 seed 1 cores 2
-    signoff_job review adc_dc_slow_cold adc_dc slow_cold samples 3 seed 1 cores 2
+    signoff_job review adc_dc_typical adc_dc typical samples 3 seed 1 cores 3
+    signoff_job review adc_dc_slow_cold adc_dc slow_cold samples 3 seed 1 cores 3
 
     # R4: wake-up under mismatch, and with the CMFB reference moved. The mismatch runs take
     # the crossings' decks back to the named corner's temperature, which saves the nominal run
@@ -399,11 +404,12 @@ proc crossings::figures {dir} {
     variable number
     set values [dict create]
     set errors {}
-    if {![file exists [file join $dir run.log]]} {
-        return [list $values [list "no run.log"]]
+    # a deck's run writes run.log and a command bench's run command.log
+    if {![file exists [file join $dir run.log]] && ![file exists [file join $dir command.log]]} {
+        return [list $values [list "no run.log or command.log"]]
     }
     set text {}
-    foreach log {run.log post.log} {
+    foreach log {run.log post.log command.log} {
         if {[file exists [file join $dir $log]]} {
             set channel [open [file join $dir $log]]
             append text [read $channel] \n

@@ -97,6 +97,26 @@ proc endpoint::analyse {inputs} {
         errors $errors worst $worst]
 }
 
+# Worst difference between the errors of two conversions of the same inputs, each after
+# its own endpoint removal
+proc endpoint::agreement {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "[llength $first] codes against [llength $second]"
+    }
+    foreach a $first b $second {
+        if {[lindex $a 0] != [lindex $b 0]} {
+            error "input [lindex $a 0] V stands against input [lindex $b 0] V"
+        }
+    }
+    set worst 0.0
+    foreach a [dict get [analyse $first] errors] b [dict get [analyse $second] errors] {
+        if {abs($a - $b) > $worst} {
+            set worst [expr {abs($a - $b)}]
+        }
+    }
+    return $worst
+}
+
 # Three decimals, without a negative zero
 proc endpoint::format_lsb {value} {
     set text [format %.3f $value]

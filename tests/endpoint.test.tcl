@@ -136,3 +136,43 @@ test endpoint_equal_ends {
 test endpoint_duplicate_end {
     check_fails [list [file join $cases endpoint_duplicate_end.txt]] "*appears twice at an end*"
 }
+
+# Agreement of two conversions of the same inputs
+proc agreement_of {first second} {
+    global cases
+    return [endpoint::agreement [endpoint::read_codes [file join $cases $first]] \
+        [endpoint::read_codes [file join $cases $second]]]
+}
+
+test agreement_same_codes {
+    check_near [agreement_of endpoint_known.txt endpoint_known.txt] 0 1e-9 agreement
+}
+
+test agreement_worst_early {
+    check_near [agreement_of endpoint_known.txt agreement_early.txt] 3.0 0.0005 agreement
+    check_near [agreement_of agreement_early.txt endpoint_known.txt] 3.0 0.0005 "agreement, swapped"
+}
+
+test agreement_worst_late {
+    check_near [agreement_of endpoint_known.txt agreement_late.txt] 4.0 0.0005 agreement
+    check_near [agreement_of agreement_late.txt endpoint_known.txt] 4.0 0.0005 "agreement, swapped"
+}
+
+# Each side is taken after its own endpoint line, so a moved end code tilts the other errors
+test agreement_own_endpoints {
+    check_near [agreement_of endpoint_known.txt agreement_end_moved.txt] 6.704 0.0005 agreement
+}
+
+test agreement_other_input {
+    if {![catch {agreement_of endpoint_known.txt agreement_other_input.txt} message]} {
+        error "codes of other inputs were compared"
+    }
+    check_match "*input -0.0305 V stands against input -0.0295 V*" $message message
+}
+
+test agreement_count {
+    if {![catch {agreement_of endpoint_known.txt agreement_short.txt} message]} {
+        error "seven codes were compared with eight"
+    }
+    check_match "*8 codes against 7*" $message message
+}

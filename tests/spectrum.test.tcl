@@ -131,5 +131,5 @@ test model_sndr_garbled_value {
 }
 
 test model_sndr_bench_fails {
-    model_sndr_fails {+sample_noise_uv=0 +residue_noise_uv=0 +cycles=408} "*the tone bench failed*must be odd*"
+    model_sndr_fails {+sample_noise_uv=0 +residue_noise_uv=0 +cycles=408} "*model_tone failed*must be odd*"
 }

@@ -1,32 +1,38 @@
-# Real-number model of the core at one corner, against the transistors on the eight DC inputs
+# Eight DC inputs on transistors and on the real-number model at one corner
 #
-# The block simulations give the model its parameters, the model converts the inputs of
-# adc_dc, and this bench converts them once more on transistors in its own adc_dc run.
-# Then the model converts a tone with the noise that .noise of the bit block gives.
+# The transistor conversion runs in the background while the block simulations give the
+# model its parameters. The model then converts the same inputs and a tone near fs/10
+# with the noise that .noise of the bit block gives.
 
 set root [pwd]
 source [file join $root scripts endpoint.tcl]
 source [file join $root benches model_sndr.tcl]
 
-namespace eval model {
+namespace eval converter {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable tclk 833.333e-9
     variable boltzmann 1.380649e-23
+    variable jobs {}
 }
 
-proc model::fail {message} {
-    puts stderr "model: $message"
+# A failure ends the run, and any simulation still in the background with it
+proc converter::fail {message} {
+    variable jobs
+    foreach channel $jobs {
+        catch {exec kill {*}[pid $channel]}
+    }
+    puts stderr "adc_dc: $message"
     exit 1
 }
 
-proc model::environment {name} {
+proc converter::environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set"
     }
     return $::env($name)
 }
 
-proc model::read_file {path} {
+proc converter::read_file {path} {
     if {[catch {open $path r} channel]} {
         fail "cannot read $path: $channel"
     }
@@ -35,14 +41,14 @@ proc model::read_file {path} {
     return $text
 }
 
-proc model::write_file {path text} {
+proc converter::write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
 }
 
 # ngspice set-up of the kit, one thread a run
-proc model::write_spiceinit {folder} {
+proc converter::write_spiceinit {folder} {
     set osdi [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
     set text "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
     foreach name {psp103 psp103_nqs r3_cmc mosvar} {
@@ -52,7 +58,7 @@ proc model::write_spiceinit {folder} {
 }
 
 # A deck of benches/ with the corner's header and cells in place of its title line
-proc model::deck_text {bench title} {
+proc converter::deck_text {bench title} {
     global root
     set text [read_file [file join $root benches $bench.sp]]
     set body [join [lrange [split $text \n] 1 end] \n]
@@ -60,16 +66,29 @@ proc model::deck_text {bench title} {
     return "$title\n.include [environment SIGNOFF_HEADER]\n.include [environment SIGNOFF_NETLIST]\n$body"
 }
 
-# Runs one deck in its own folder and returns its figures
-proc model::simulate {name deck {expected {}}} {
-    variable number
+# Starts one deck in its own folder and returns the job
+proc converter::start {name deck} {
+    variable jobs
     set folder [file join [environment SIGNOFF_DIR] $name]
     file mkdir $folder
     write_spiceinit $folder
     write_file [file join $folder run.sp] $deck
     set ::env(SPICE_USERINIT_DIR) $folder
-    set log [file join $folder run.log]
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"} message]} {
+    set channel [open "|sh -c {cd '$folder' && exec ngspice -b run.sp >run.log 2>&1}" r]
+    lappend jobs $channel
+    return [dict create name $name folder $folder channel $channel]
+}
+
+# Waits for a job and returns its figures
+proc converter::finish {job {expected {}}} {
+    variable number
+    variable jobs
+    set name [dict get $job name]
+    set channel [dict get $job channel]
+    set log [file join [dict get $job folder] run.log]
+    set status [catch {close $channel} message]
+    set jobs [lsearch -all -inline -not -exact $jobs $channel]
+    if {$status} {
         fail "ngspice failed on $name ($message); see $log"
     }
     set text [read_file $log]
@@ -90,10 +109,14 @@ proc model::simulate {name deck {expected {}}} {
     return $figures
 }
 
+proc converter::simulate {name deck {expected {}}} {
+    return [finish [start $name $deck] $expected]
+}
+
 # Comparator thresholds: after one period in power-down the residue climbs in 0.2 mV steps,
 # one a strobe, through each threshold. A threshold is taken halfway into the step that
 # first flips its comparator.
-proc model::threshold_deck {} {
+proc converter::threshold_deck {} {
     variable tclk
     set steps 51
     set levels {}
@@ -170,7 +193,7 @@ echo "threshold_lo_mv = $&threshold_lo"
 }
 
 # One capacitor of a pair, for the kT/C of the sample
-proc model::capacitor_deck {} {
+proc converter::capacitor_deck {} {
     return {
 vtest top 0 dc 0 ac 1
 xunit top 0 cap_cmim w=23u l=23u
@@ -187,39 +210,44 @@ echo "c_unit_ff = $&c_unit_ff"
 }
 
 # The model on the eight inputs of benches/model_dc.sv, codes to a file as "vin code" lines
-proc model::convert {parameters codes} {
-    global root
+proc converter::convert {parameters codes} {
     set folder [file join [environment SIGNOFF_DIR] model]
     file mkdir $folder
-    set binary [file join $folder model.vvp]
-    set sources [list [file join $root rtl sequencer.sv] [file join $root rtl adc_model.sv] \
-        [file join $root benches model_dc.sv]]
-    if {[catch {exec iverilog -g2012 -o $binary {*}$sources 2>@1} message]} {
-        fail "iverilog failed on the model: $message"
-    }
-    set arguments [list +codes=$codes]
-    dict for {name value} $parameters {
-        lappend arguments +$name=$value
-    }
-    if {[catch {exec vvp -n $binary {*}$arguments 2>@1} message]} {
-        fail "the model run failed: $message"
-    }
-    if {![file exists $codes]} {
-        fail "the model wrote no codes"
+    file delete -force $codes
+    if {[catch {model_sndr::run_model model_dc [file join $folder model.vvp] $codes $parameters} message]} {
+        fail $message
     }
 }
 
-proc model::print {name value} {
+proc converter::print {name value} {
     if {[string is double -strict $value] && ![string is integer -strict $value]} {
         set value [format %.6g $value]
     }
     puts "$name = $value"
 }
 
-proc model::main {} {
+# Code of an ideal converter with the same digit correction, which rounds to the nearest code
+proc converter::ideal_code {vin} {
+    set code [expr {int(floor(512.5 + 1280.0 * $vin))}]
+    return [expr {min(max($code, 0), 1023)}]
+}
+
+proc converter::main {} {
     variable boltzmann
     set work [environment SIGNOFF_DIR]
     set inputs {-0.375 -0.1015 -0.0985 -0.0305 0.0985 0.1015 0.2535 0.375}
+
+    # The transistor conversions are the long runs, so they start first, four inputs each
+    set conversions {}
+    foreach half {lower upper} group [list [lrange $inputs 0 3] [lrange $inputs 4 7]] {
+        set deck [deck_text adc_dc "* DC inputs $group on transistors"]
+        set line ".param in1=[lindex $group 0] in2=[lindex $group 1] in3=[lindex $group 2] in4=[lindex $group 3]"
+        set count [regsub -line {^\.param in1=.*$} $deck $line deck]
+        if {$count != 1} {
+            fail "benches/adc_dc.sp has no single .param line of inputs"
+        }
+        lappend conversions [start adc_dc_$half $deck]
+    }
 
     # Block simulations
     set block [simulate bitblock_dc [deck_text bitblock_dc "* bit block slopes and offsets"] \
@@ -228,6 +256,8 @@ proc model::main {} {
         {threshold_hi_mv threshold_lo_mv}]
     set capacitor [simulate capacitor "* pair capacitor\n.include [environment SIGNOFF_HEADER]\n[capacitor_deck]" \
         {c_unit_ff}]
+    set noise [simulate bitblock_noise [deck_text bitblock_noise "* bit block noise"] \
+        {residue_noise_uv cycle1_noise_uv sample_noise_uv}]
 
     # kT/C of a pair, two capacitors a side, as a differential input noise
     set temperature [expr {[environment SIGNOFF_TEMP] + 273.15}]
@@ -251,45 +281,12 @@ proc model::main {} {
     }
     print c_unit_ff [dict get $capacitor c_unit_ff]
 
-    # The model and the transistors on the same eight inputs
+    # The model on the same eight inputs
     set model_codes [file join $work model_codes.txt]
     convert $parameters $model_codes
-    simulate adc_dc [deck_text adc_dc "* eight DC inputs on transistors"] {code_1 code_8}
-    set transistor_codes [file join $work adc_dc codes.txt]
-
-    if {[catch {
-        set model_result [endpoint::analyse [endpoint::read_codes $model_codes]]
-        set transistor_result [endpoint::analyse [endpoint::read_codes $transistor_codes]]
-    } message]} {
-        fail $message
-    }
-    set model_inputs [endpoint::read_codes $model_codes]
-    set transistor_inputs [endpoint::read_codes $transistor_codes]
-    if {[llength $model_inputs] != [llength $inputs] || [llength $transistor_inputs] != [llength $inputs]} {
-        fail "expected [llength $inputs] codes from each run"
-    }
-
-    set worst 0.0
-    foreach model_input $model_inputs transistor_input $transistor_inputs \
-            model_error [dict get $model_result errors] transistor_error [dict get $transistor_result errors] index {1 2 3 4 5 6 7 8} {
-        if {[lindex $model_input 0] != [lindex $transistor_input 0]} {
-            fail "the two runs converted different inputs"
-        }
-        print model_code_$index [lindex $model_input 1]
-        print transistor_code_$index [lindex $transistor_input 1]
-        set difference [expr {abs($model_error - $transistor_error)}]
-        if {$difference > $worst} {
-            set worst $difference
-        }
-    }
-    print model_worst_error_lsb [endpoint::format_lsb [dict get $model_result worst]]
-    print transistor_worst_error_lsb [endpoint::format_lsb [dict get $transistor_result worst]]
-    print model_error_lsb [endpoint::format_lsb $worst]
 
     # Tone near fs/10. Cycle 1 and every gain-2 cycle carry the OTA's output noise and the
     # kT/C of the pair that samples their output, all estimates from .noise.
-    set noise [simulate bitblock_noise [deck_text bitblock_noise "* bit block noise"] \
-        {residue_noise_uv cycle1_noise_uv sample_noise_uv}]
     set sample [dict get $noise sample_noise_uv]
     set tone $parameters
     dict set tone sample_noise_rms [expr {1e-6 * $sample}]
@@ -298,14 +295,53 @@ proc model::main {} {
     foreach name {sample_noise_rms cycle1_noise_rms residue_noise_rms} {
         print tone_$name [dict get $tone $name]
     }
-    if {[catch {model_sndr::measure $tone [file join $work tone]} result]} {
-        fail "tone: $result"
+    if {[catch {model_sndr::measure $tone [file join $work tone]} tone_result]} {
+        fail "tone: $tone_result"
     }
-    print sndr_db [format %.2f [dict get $result sndr_db]]
-    print sfdr_db [format %.2f [dict get $result sfdr_db]]
-    print enob_bits [format %.3f [dict get $result enob_bits]]
+
+    # Transistor codes
+    set transistor_inputs {}
+    foreach job $conversions {
+        finish $job {code_1 code_2 code_3 code_4}
+    }
+    if {[catch {
+        set model_inputs [endpoint::read_codes $model_codes]
+        foreach job $conversions {
+            lappend transistor_inputs {*}[endpoint::read_codes [file join [dict get $job folder] codes.txt]]
+        }
+        set model_result [endpoint::analyse $model_inputs]
+        set transistor_result [endpoint::analyse $transistor_inputs]
+        set agreement [endpoint::agreement $model_inputs $transistor_inputs]
+    } message]} {
+        fail $message
+    }
+    if {[llength $model_inputs] != [llength $inputs] || [llength $transistor_inputs] != [llength $inputs]} {
+        fail "expected [llength $inputs] codes from each run"
+    }
+
+    set table [format "%-9s %7s %11s %6s\n" input ideal transistors model]
+    foreach model_input $model_inputs transistor_input $transistor_inputs vin $inputs \
+            transistor_error [dict get $transistor_result errors] index {1 2 3 4 5 6 7 8} {
+        if {[lindex $model_input 0] != $vin || [lindex $transistor_input 0] != $vin} {
+            fail "the two runs converted other inputs than $inputs"
+        }
+        print code_$index [lindex $transistor_input 1]
+        print model_code_$index [lindex $model_input 1]
+        print error_lsb_$index [endpoint::format_lsb $transistor_error]
+        append table [format "%-9s %7d %11d %6d\n" $vin [ideal_code $vin] \
+            [lindex $transistor_input 1] [lindex $model_input 1]]
+    }
+    write_file [file join $work codes_side_by_side.txt] $table
+    print end_code_low [dict get $transistor_result end_code_low]
+    print end_code_high [dict get $transistor_result end_code_high]
+    print worst_error_lsb [endpoint::format_lsb [dict get $transistor_result worst]]
+    print model_worst_error_lsb [endpoint::format_lsb [dict get $model_result worst]]
+    print model_error_lsb [endpoint::format_lsb $agreement]
+    print sndr_db [format %.2f [dict get $tone_result sndr_db]]
+    print sfdr_db [format %.2f [dict get $tone_result sfdr_db]]
+    print enob_bits [format %.3f [dict get $tone_result enob_bits]]
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
-    model::main
+    converter::main
 }
