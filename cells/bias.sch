@@ -15,7 +15,7 @@ C {lab_pin.sym} 120 30 0 1 {name=l1 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 120 -30 0 1 {name=l3 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=avdd}
-T {PD from DVDD, re-buffered on AVDD} 140 40 0 0 0.2 0.2 {}
+T {PD from the level shifter, buffered} 140 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=pd}

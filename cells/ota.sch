@@ -83,8 +83,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -240 0 0 {name=MPD6 l=0.13u w=0.5u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_nmos.sym} 2170 -240 0 0 {name=MPD7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Folded-cascode and common-source OTA with SC CMFB} -1600 -1160 0 0 0.3 0.3 {}
 T {NMOS bulks are on vss and PMOS bulks on avdd, not drawn} -1600 -1110 0 0 0.2 0.2 {}
-T {PD from DVDD,
-re-buffered on AVDD} -1555 -800 0 0 0.2 0.2 {}
+T {PD from the level
+shifter, buffered} -1555 -800 0 0 0.2 0.2 {}
 T {short-channel cut for every branch} -990 -978 0 0 0.2 0.2 {}
 T {2 uA} -840 -835 0 0 0.2 0.2 {}
 T {sets the sink drain voltage} -915 -430 0 0 0.2 0.2 {}

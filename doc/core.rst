@@ -2,43 +2,95 @@ Analog core
 ===========
 
 The core (``adc_analog``) is the bit block with its OTA, two comparators,
-the reference ladder, the bias and the clock generator. The sequencer
-drives it through six registered lines and reads the two comparator
-latches. This page gives the cell ports and the switch plan that the
-clock generator decodes.
+the reference ladder, the bias, the clock generator and the PD level
+shifter. The sequencer drives it through six registered lines and reads
+the two comparator latches. This page gives the cell ports and the switch
+plan that the clock generator decodes.
 
 Cell ports
 ----------
 
 Ports are listed in the order of the ``.subckt`` line.
 
-============ =====================================================================================
-Cell         Ports
-============ =====================================================================================
-bias         avdd vss pd vbn vbp
-ota          avdd vss pd vbn vbp vcm ph1 ph1_b ph2 ph2_b inp inn outp outn
-comparator   avdd vss pd strobe inp inn refp refn out
-ladder       avdd vss pd vrefp vrefn tap_hi tap_lo
-clockgen     dvdd vss pd clk run smp xfer sel_a dac_up dac_dn ph1 ph1_b ph2 ph2_b strobe
-             a_tv a_tv_b a_ta a_ta_b a_b1o a_b1o_b a_b2o a_b2o_b a_bi a_bi_b
-             a_up a_up_b a_dn a_dn_b a_mid a_mid_b
-             b_tv b_tv_b b_ta b_ta_b b_b1o b_b1o_b b_b2o b_b2o_b
-             b_up b_up_b b_dn b_dn_b b_mid b_mid_b clr clr_b eq
-bitblock     avdd vss pd vbn vbp vcm vrefp vrefn vinp vinn ph1 ph1_b ph2 ph2_b
-             (the 32 switch lines of clockgen from a_tv to eq, in the same order) outp outn
-============ =====================================================================================
+============= =====================================================================================
+Cell          Ports
+============= =====================================================================================
+bias          avdd vss pd vbn vbp
+ota           avdd vss pd vbn vbp vcm ph1 ph1_b ph2 ph2_b inp inn outp outn
+comparator    avdd vss pd strobe inp inn refp refn out
+ladder        avdd vss pd vrefp vrefn tap_hi tap_lo
+clockgen      dvdd vss pd clk run smp xfer sel_a dac_up dac_dn ph1 ph1_b ph2 ph2_b strobe
+              a_tv a_tv_b a_ta a_ta_b a_b1o a_b1o_b a_b2o a_b2o_b a_bi a_bi_b
+              a_up a_up_b a_dn a_dn_b a_mid a_mid_b
+              b_tv b_tv_b b_ta b_ta_b b_b1o b_b1o_b b_b2o b_b2o_b
+              b_up b_up_b b_dn b_dn_b b_mid b_mid_b clr clr_b eq
+bitblock      avdd vss pd vbn vbp vcm vrefp vrefn vinp vinn ph1 ph1_b ph2 ph2_b
+              (the 32 switch lines of clockgen from a_tv to eq, in the same order) outp outn
+level_shifter avdd dvdd vss pd pd_avdd
+============= =====================================================================================
 
-``pd`` is high in power-down and comes from the DVDD domain. Every AVDD
-cell buffers it again on AVDD before it reaches a PMOS gate. ``vbn`` is
-the gate of an NMOS that sinks the reference current and ``vbp`` the gate
-of a PMOS that sources it. The OTA is non-inverting from ``inp`` to
-``outp``: outp minus outn is A times (inp minus inn).
+``pd`` is high in power-down and comes from the DVDD domain. The
+``level_shifter`` shifts it once to the AVDD level as ``pd_avdd``, and
+that is the ``pd`` of the bias, the bit block with its OTA, the ladder and
+both comparators. Only the clock generator takes ``pd`` at the DVDD level.
+Each AVDD cell buffers its ``pd`` again before it reaches a PMOS gate.
+Since that input swings to AVDD, no PMOS keeps any gate drive in
+power-down whichever supply is higher, and AVDD and DVDD may come from
+separate regulators, each between 1.08 and 1.32 V.
+
+``vbn`` is the gate of an NMOS that sinks the reference current and
+``vbp`` the gate of a PMOS that sources it. The OTA is non-inverting from
+``inp`` to ``outp``: outp minus outn is A times (inp minus inn).
 
 The comparator output ``out`` goes high at a strobe when inp minus inn
 exceeds refp minus refn, and holds until the next strobe. The upper
 comparator sees the OTA outputs on (inp, inn) and the taps on
 (refp, refn) = (tap_hi, tap_lo), so it decides at +Vref/4. The lower one
 has its signal inputs swapped and decides at -Vref/4.
+
+PD level shifter
+----------------
+
+The ``level_shifter`` inverts ``pd`` on DVDD and drives a cross-coupled
+pair of PMOS loads on AVDD through two NMOS, one gated by ``pd`` and the
+other by its complement. In power-down the NMOS on ``pd`` holds one side
+of the pair at VSS, the load that this turns on holds the other side at
+AVDD, and an inverter on AVDD drives ``pd_avdd`` high from the low side.
+With PD low the pair rests the other way round. In either state every
+device is off or on with no voltage across it, so only leakage flows,
+whichever supply is higher. The NMOS are 1 by 0.13 um and the loads 0.3
+by 0.5 um, so that the NMOS overcome the loads at ss and 0 C with DVDD at
+1.08 V and AVDD at 1.32 V.
+
+Without DVDD both NMOS are off. A keeper NMOS of 0.3 by 1 um, gated by the
+side that is high in power-down, then pulls the other side low, so the
+pair comes up with ``pd_avdd`` high and the analog cells stay in
+power-down. Without AVDD the analog cells have no supply and the DVDD
+inverter draws only leakage. Since the host holds PD high while either
+supply ramps, the core stays in power-down whichever supply comes first.
+
+The ``level_shifter`` bench loads the shifter with the first PD inverters
+of the analog cells and the bit block's PD pull-downs, ramps the supplies
+in both orders with PD high and then takes PD low for 1 us. At every
+corner and supply pair below (``signoff sim``, schematic), ``pd_avdd``
+held AVDD within 0.2 mV with PD high, also while DVDD was still missing
+and once a late AVDD had passed 0.7 V, and stayed under 5 uV with PD low.
+Delays run from the middle of the PD edge to the middle of the
+``pd_avdd`` edge. The AVDD current with PD high includes the gate leakage
+of the loads, about 25 of the 28.7 nA at fast_hot, where the same deck
+without the loads gave 3.5 nA (plain ngspice).
+
+=================== ====== ====== ======== ======== ============ ============= ============ =============
+Run                 AVDD   DVDD   PD fall  PD rise  AVDD, PD low AVDD, PD high DVDD, PD low DVDD, PD high
+=================== ====== ====== ======== ======== ============ ============= ============ =============
+typical (tt, 27 C)  1.2 V  1.2 V  0.87 ns  0.33 ns  0.18 nA      3.3 nA        0.04 nA      0.03 nA
+slow_cold (ss, 0 C) 1.08 V 1.08 V 1.29 ns  0.49 ns  0.01 nA      0.37 nA       0.005 nA     0.0003 nA
+slow_cold           1.32 V 1.08 V 0.94 ns  0.40 ns  0.01 nA      1.2 nA        0.005 nA     0.0003 nA
+slow_cold           1.08 V 1.32 V 1.20 ns  0.42 ns  0.01 nA      0.37 nA       0.02 nA      0.0005 nA
+fast_hot (ff, 70 C) 1.32 V 1.32 V 0.64 ns  0.22 ns  7.3 nA       28.7 nA       0.63 nA      1.7 nA
+fast_hot            1.32 V 1.08 V 0.71 ns  0.28 ns  7.3 nA       28.7 nA       0.37 nA      1.4 nA
+fast_hot            1.08 V 1.32 V 0.82 ns  0.26 ns  6.3 nA       10.5 nA       0.63 nA      1.7 nA
+=================== ====== ====== ======== ======== ============ ============= ============ =============
 
 Switch plan
 -----------

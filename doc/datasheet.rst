@@ -39,7 +39,7 @@ Pins
 Pin        Direction Use
 ========== ========= =========================================================
 AVDD       supply    analog supply, 1.08 to 1.32 V
-DVDD       supply    sequencer and switch drivers, from the same regulator as AVDD
+DVDD       supply    sequencer and switch drivers, 1.08 to 1.32 V
 VSS        supply    ground
 VINP, VINN input     0.8 V peak-to-peak differential full scale around 0.6 V
 VREFP      input     0.8 V
@@ -91,9 +91,15 @@ twelve edges later.
    DONE   ________________________________  ...  ________|~~~|_______
 
 PD is the only reset, so the host holds it high while either supply ramps.
-AVDD and DVDD must come from one regulator: with AVDD at 1.32 V and DVDD at
-1.08 V the first PD inverter of each analog cell conducts, and the AVDD current
-in power-down reached 1.58 uA at ff and 70 C (``make review``, schematic).
+AVDD and DVDD may come from separate regulators. PD reaches the analog cells
+through one level shifter on AVDD, which draws only leakage in either state.
+At ff and 70 C the AVDD current in power-down was 0.179 uA with AVDD at 1.32 V
+and DVDD at 1.08 V, and 0.146 uA the other way round, with 0.756 uA and
+1.024 uA of DVDD (``pd_current`` in the R5 runs of ``make review``, core
+extracted). The shifter delays PD by at most 1.3 ns (``level_shifter``,
+schematic), and with it ``wakeup`` at slow_cold gave READY at 3.34 us, the
+first code at 13.34 us and a first conversion 0 LSB from a settled one
+(``signoff sim``, core extracted). Conversion with the supplies apart has not been run.
 
 Transfer function
 -----------------
@@ -135,6 +141,11 @@ Active power                          101.7 uW  157.5 uW  249.7 uW  240 uW typ  
 AVDD current in power-down            0.0004 uA 0.007 uA  0.152 uA  1 uA max     last check, pd_current, core extracted
 DVDD current in power-down                                1.02 uA                last check, pd_current, fast_hot
 ===================================== ========= ========= ========= ============ ===================================
+
+The power-down figures of the last check are from before the level shifter.
+With it, ``pd_current`` at fast_hot gave 0.179 uA of AVDD and 1.024 uA of DVDD
+(``signoff sim``, core extracted). The AVDD figure is higher than before
+because the gate leakage of the PD pull-downs now comes from AVDD.
 
 The agreement and the SNDR come from the ``model`` bench of the last check,
 the other model figures from ``make model_record`` with the typical parameters

@@ -7,7 +7,8 @@ catch it. Figures, and which corners a bench has run at, are kept with the
 sign-off results and the pending list (``make pending``) rather than here.
 The runs of ``make review`` quoted in the table are the exception. They
 are outside sign-off, and were made on the schematic with estimated wire
-loads before the core was drawn.
+loads before the core was drawn, except where a row names the core
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -91,10 +92,13 @@ loads before the core was drawn.
        a DVDD level sees 0.24 V of Vsg and leaks about 1.3 uA for 10 um. The
        named corners tie DVDD to AVDD, so sign-off never sees this case.
      - risk
-     - PD is buffered again on AVDD in the ``bias``, ``ota``, ``comparator``
-       and ``ladder`` before it reaches a PMOS gate, and the cut devices take
-       that AVDD level. The README states that one regulator feeds AVDD and
-       DVDD.
+     - PD is shifted once to the AVDD level in the ``level_shifter``, a
+       cross-coupled PMOS pair driven by NMOS from PD and its DVDD
+       complement, which draws only leakage in either state. Its output is
+       the ``pd`` of the ``bias``, the bit block with its ``ota``, the
+       ``ladder`` and both comparators, which buffer it again before it
+       reaches a PMOS gate. Only the clock generator takes PD at the DVDD
+       level. AVDD and DVDD may come from separate regulators.
      - ``make review`` runs ``pd_current`` at ff and 70 C with the
        supplies apart. With AVDD at 1.32 V and DVDD at 1.08 V the AVDD
        current in power-down was 1.58 uA, which misses the 1 uA row. A
@@ -105,7 +109,11 @@ loads before the core was drawn.
        ``bias`` and the ``ota`` (1 um), 270 nA in the ``ladder`` (0.6 um)
        and 131 nA in each ``comparator`` (0.3 um). With the two swapped
        the AVDD current was 0.130 uA and the DVDD current 1.02 uA, against
-       0.75 uA with both at 1.08 V.
+       0.75 uA with both at 1.08 V. With the level shifter in place the
+       same two runs, on the core extracted, gave 0.179 uA of AVDD with
+       AVDD high and 0.146 uA with DVDD high, both under 1 uA, and 0.756 uA
+       and 1.024 uA of DVDD. ``make review`` also runs the shifter's own
+       bench at ss and 0 C with either supply at 1.32 V.
    * - R6
      - With the supplies ramping and PD low nothing resets the sequencer. In
        d_cosim every flop stays unknown, and in silicon READY can rise while

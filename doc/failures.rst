@@ -120,9 +120,15 @@ the schematic). The cut devices were off. The current flowed through the
 first PD inverter of each AVDD cell, whose PMOS has its source at AVDD and
 takes PD at the DVDD level, so 0.24 V of gate drive is left on it. The
 ``bias`` and the ``ota`` each passed 451 nA, the ``ladder`` 270 nA and each
-``comparator`` 131 nA. This is not mended. The host rule that both supplies
-come from one regulator keeps the macro out of this case, and the item is
-listed in ``signoff/pending``.
+``comparator`` 131 nA.
+
+PD now reaches these cells through one level shifter on AVDD, so the first
+inverter of each cell takes PD at the AVDD level and its PMOS is off. The
+shifter is a cross-coupled PMOS pair driven by NMOS from PD and its DVDD
+complement, and draws only leakage in either state. ``pd_current`` at ff
+and 70 C then gave 0.179 uA of AVDD with AVDD at 1.32 V and DVDD at 1.08 V,
+and 0.146 uA with the two swapped (``make review``, core extracted). The
+host rule that both supplies come from one regulator was dropped.
 
 Model comparator set after power-down
 -------------------------------------

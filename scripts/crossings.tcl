@@ -106,9 +106,12 @@ proc crossings::define {} {
         {tpd=\{t0\+2\*tclk-10n\}} {tpd={t0+tclk+10n}} \
         {let tpd = t0 \+ 2\*tc - 10n} {let tpd = t0 + tc + 10n}] typical 1
 
-    # R5: AVDD and DVDD apart in power-down
+    # R5: AVDD and DVDD apart in power-down, and the PD level shifter with either supply high
+    # where its NMOS are weakest
     signoff_job review pd_current_avdd_high pd_current fast_hot at {dvdd=1.08}
     signoff_job review pd_current_dvdd_high pd_current fast_hot at {vdd=1.08}
+    signoff_job review level_shifter_avdd_high level_shifter slow_cold at {vdd=1.32}
+    signoff_job review level_shifter_dvdd_high level_shifter slow_cold at {dvdd=1.32}
 
     # R9: virtual-ground error against residue at ff, 70 C and 1.08 V
     deck_job review bitblock_dc_virtual_ground bitblock_dc bitblock_dc_ff_1v08_70c \
@@ -511,10 +514,12 @@ proc crossings::report {names status set} {
             }
             # signoff sim also exits 1 for a row that is not met, so its runs are judged by their logs
             set broken [expr {($kind eq "deck" && $rc ne "0") || $rc eq "none" || [llength $errors]}]
+            set judged 0
             dict for {figure spec} $limits {
                 if {![string match $bench.* $figure]} {
                     continue
                 }
+                incr judged
                 set key [lindex [split $figure .] 1]
                 if {$broken || ![dict exists $values $key]} {
                     set value -
@@ -529,6 +534,12 @@ proc crossings::report {names status set} {
                 }
                 puts $table "$name,$run,$key,$value,[limit_text $spec] [dict get $spec unit],$verdict"
                 puts [format "%-34s %-44s %-24s %12s  %s" $name $run $key $value $verdict]
+            }
+            # a bench that no row judges, such as the level shifter's, still fails when its run does
+            if {!$judged && $broken} {
+                incr failed
+                puts $table "$name,$run,,-,,failed"
+                puts [format "%-34s %-44s %-24s %12s  %s" $name $run - - failed]
             }
             foreach line $errors {
                 puts "  $name $run: $line"
@@ -576,7 +587,7 @@ proc crossings::main {argv} {
     }
     # longest benches first
     set ranked {}
-    foreach bench {adc_dc wakeup bitblock_dc bitblock_settle ota_ac bias_startup pd_current} {
+    foreach bench {adc_dc wakeup bitblock_dc bitblock_settle ota_ac bias_startup pd_current level_shifter} {
         foreach name $names {
             if {[dict get $jobs $name bench] eq $bench} {
                 lappend ranked $name

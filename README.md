@@ -80,7 +80,8 @@ specification sets no limit.
 The crossings of the specification's ranges and the plan review's runs outside sign-off
 (`make crossings`, `make review`) were made on the schematic before the core was drawn. Every
 crossing figure was met (`doc/crossings.rst`). Of the review runs only R5, with the supplies
-apart, missed its row (`doc/design_review.rst`).
+apart, missed its row (`doc/design_review.rst`). Its two runs were made again on the core
+extracted once PD went through the level shifter, and met it (below).
 
 ## Sign-off time
 
@@ -125,7 +126,7 @@ as inside the core (below).
 
 | Pin | Direction | Use |
 |---|---|---|
-| AVDD, DVDD, VSS | supply | 1.08 to 1.32 V, from one regulator |
+| AVDD, DVDD, VSS | supply | 1.08 to 1.32 V each, from one regulator or two |
 | VINP, VINN | input | 0.8 V peak-to-peak differential full scale around 0.6 V |
 | VREFP, VREFN, VCM | input | 0.8 V, 0.4 V and 0.6 V |
 | CLK | input | 1.2 MHz bit clock, 12 clocks per conversion |
@@ -135,10 +136,16 @@ as inside the core (below).
 | READY | output | rises on the fifth rising CLK edge after PD falls |
 
 The host must hold PD high while either supply ramps, because PD is the only reset. AVDD and
-DVDD must come from one regulator. PD is buffered again on AVDD inside every analog cell, and
-the PMOS of that first inverter takes PD at the DVDD level. With AVDD at 1.32 V and DVDD at
-1.08 V it conducts, and the AVDD current in power-down was 1.58 uA at ff and 70 C
-(`make review`, schematic), against 1 uA.
+DVDD may come from separate regulators. PD reaches the analog cells through one level shifter
+on AVDD (Analog core, section PD level shifter), so no PMOS there keeps gate drive in
+power-down whichever supply is higher. With AVDD at 1.32 V and DVDD at 1.08 V the AVDD current
+in power-down was 0.179 uA at ff and 70 C, and 0.146 uA with the two swapped, against 1 uA
+(`pd_current` in the R5 runs of `make review`, core extracted). The DVDD current, which no row
+limits, was 0.756 uA and 1.024 uA in those runs. At fast_hot with the shifter the same bench
+gave 0.179 uA of AVDD and 1.024 uA of DVDD (`signoff sim`, core extracted), where the table
+above still holds the 0.152 uA of AVDD from before the shifter. The difference is mostly the
+gate leakage of the PD pull-downs, which now comes from AVDD through the shifter. Conversion
+with the supplies apart has not been run.
 
 No phase stores the OTA offset, so it appears at the input. In the typical `bitblock_dc`
 mismatch run of the last `make check` the residue at zero input spread over 1.82 mV (one
