@@ -46,8 +46,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1470 -840 0 0 {name=MLP l=1u w=79.2u ng=22 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -840 0 0 {name=MLN l=1u w=79.2u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1350 -490 0 1 {name=RZP w=1u l=18u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1900 -490 0 0 {name=RZN w=1u l=18u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1350 -400 0 0 {name=CCP model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1900 -400 0 1 {name=CCN model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 -400 0 0 {name=CCP model=cap_cmim w=34u l=46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 -400 0 1 {name=CCN model=cap_cmim w=34u l=46u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2550 -500 0 1 {name=MCI l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2510 -840 0 0 {name=MCD l=1u w=7.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3880 -840 0 0 {name=MRP l=1u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -105,7 +105,8 @@ T {44 uA, Vov near
 T {short L keeps
 first-stage headroom} 1500 -303 0 0 0.2 0.2 {}
 T {nulling resistor} 1255 -535 0 0 0.2 0.2 {}
-T {Miller capacitor} 1254 -366 0 0 0.2 0.2 {}
+T {Miller capacitor, 34 x 46 um
+for phase margin and noise} 1254 -366 0 0 0.2 0.2 {}
 T {mirrors 1:3
 into MCP, MCN} 2620 -835 0 0 0.2 0.2 {}
 T {4 uA, long L for a low CM loop gain} 2260 -548 0 0 0.2 0.2 {}

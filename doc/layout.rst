@@ -42,10 +42,11 @@ OTA
 .. image:: ota_layout.png
    :width: 45%
 
-The OTA is 160 um by 103.3 um. Two NMOS rows sit in a substrate tap ring on
+The OTA is 160 um by 115.3 um. Two NMOS rows sit in a substrate tap ring on
 VSS, then a Metal3 routing channel, then two PMOS rows in an n-well tap ring
 on AVDD. The Miller capacitors, their nulling resistors and the CMFB
-capacitors sit on top. Each device of the p half has its n-half counterpart
+capacitors sit on top. Each Miller capacitor is 34 um wide and 46 um tall,
+so that it grew upwards and the cell kept its width. Each device of the p half has its n-half counterpart
 drawn as its mirror image about the axis.
 
 The input pair is eight interdigitated units with shorted dummies at both
@@ -75,12 +76,12 @@ Density and antenna rules are not run on the core.
 ========= ========== ======================================= ============
 Cell      Area       LVS                                     DRC
 ========= ========== ======================================= ============
-ota       16,525 um2 63 devices and 14 ports match           no violation
-bitblock  88,094 um2 match, with the OTA inside              no violation
+ota       18,445 um2 63 devices and 14 ports match           no violation
+bitblock  91,240 um2 match, with the OTA inside              no violation
 ========= ========== ======================================= ============
 
-These are from ``signoff run signoff/bitblock.toml --only drc,lvs,pex``
-on the drawn cells as committed.
+These are from ``signoff run signoff/bitblock.toml`` on the drawn cells as
+committed, with the Miller capacitors at 34 by 46 um.
 
 Planted layout fault
 --------------------

@@ -465,6 +465,7 @@ foreach row {N1 N2 P2 P1} {place_row $row}
 # Metal5 island beside the plate, then through Via4 to Metal4.
 
 set plate_y [expr {$cap_y + 3.0}]
+set miller_length 46
 
 proc island {x y} {
     rect m5 [expr {$x - 0.82}] [expr {$y - 1.2}] [expr {$x + 0.82}] [expr {$y + 1.2}]
@@ -474,9 +475,10 @@ proc island {x y} {
     return [expr {$y - 0.75}]
 }
 
-proc cap {name size x0 y0} {
+proc cap {name width x0 y0 {length {}}} {
+    if {$length eq ""} {set length $width}
     box [q $x0]um [q $y0]um [q $x0]um [q $y0]um
-    magic::gencell sg13g2::cap_cmim $name w $size l $size wmax $size lmax $size
+    magic::gencell sg13g2::cap_cmim $name w $width l $length wmax $width lmax $length
 }
 
 # Bottom plate taps drop from the plate's lower margin, top plates through
@@ -508,9 +510,9 @@ proc drop_up {net x y} {
 set pin_floor [expr {$channel_y - 0.5}]
 
 foreach side {-1 1} sfx {p n} {
-    # Miller capacitor
+    # Miller capacitor, taller than wide so that the cell keeps its width
     set plate [expr {$side < 0 ? -39.8 : 4.6}]
-    cap cc_$sfx 34 $plate $plate_y
+    cap cc_$sfx 34 $plate $plate_y $miller_length
     set xb [freeone [expr {$side * 30.0}] $pin_floor $plate_y $side]
     via4 $xb [expr {$plate_y + 0.3}]
     drop_up out$sfx $xb [expr {$plate_y + 0.3}]
@@ -549,7 +551,7 @@ foreach side {-1 1} sfx {p n} {
     small_cap cs_$sfx $side [expr {$side * 59.6}] store_top_$sfx store_bot_$sfx
 }
 
-set cell_top [expr {$plate_y + 35.2 + 1.0}]
+set cell_top [expr {$plate_y + $miller_length + 1.2 + 1.0}]
 
 # Pins
 
