@@ -141,3 +141,25 @@ by reading the model while the sequencer bench was written, since that bench
 raises PD 100 ns after an edge. The strobe now waits its 3 ns and sets the
 outputs only while PD is low, and a separate block clears them on either PD
 edge.
+
+Drawn OTA lost phase margin and gained noise
+--------------------------------------------
+
+Drawing the OTA cost it about 6 degrees. The cycle-1 loop of ``ota_ac``
+went from 69.7 degrees on the schematic to 63.5 degrees extracted at
+fast_hot, against 60. Its noise peaked with it. At typical,
+``benches/bitblock_noise.sp`` gave 159.5 uV rms at the cycle-1 output on the
+schematic and 179.7 uV on the extracted OTA, and 192.6 uV against 209.7 uV
+for a gain-2 residue, which left ``sndr`` at 57.91, 58.27 and 57.36 dB
+against its 58 dB stretch.
+
+The Miller capacitors were made 34 um wide and 46 um tall instead of
+34 um square, 35 % more area, so that the cell kept its width. On the
+extracted OTA the cycle-1 loop now has 74.0, 73.3 and 73.5 degrees at
+typical, slow_cold and fast_hot, the unity-gain frequency at typical fell
+from 16.9 to 12.8 MHz, and the noise deck gives 153.0 uV for cycle 1 and
+179.8 uV for a gain-2 residue at typical (plain ngspice on signoff's
+headers). The settling error at fast_hot stayed at 0.016 %
+(``signoff run signoff/bitblock.toml``). ``adc_dc`` at fast_hot then gave
+57.49 dB (``signoff sim``, core extracted), so the row is still short
+there (``signoff/pending``).
