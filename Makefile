@@ -55,14 +55,15 @@ datasheet: netlists cosim layout plots
 	gnuplot -c scripts/plot_residue.gp doc/residue_transfer.png $(RESIDUE_SLOPE) $(RESIDUE_OFFSET) $(THRESHOLD_HI) $(THRESHOLD_LO)
 
 # The model's linearity and spectrum outside CI, to build/model_record and two pictures in
-# doc/. TYPICAL_MODEL holds the bit block and comparator parameters as the adc_dc bench printed
-# them at typical (signoff sim of adc_dc, core extracted) and the noise of
+# doc/. TYPICAL_MODEL holds the bit block, sub-DAC and comparator parameters as the adc_dc bench
+# printed them at typical (signoff sim of adc_dc, core extracted) and the noise of
 # benches/bitblock_noise.sp at typical (estimates from .noise, in volts). Cycle 1 and each
 # gain-2 cycle carry the OTA's noise and the kT/C of the pair that samples their output.
 MODEL_RECORD := build/model_record
 IDEAL_MODEL := +sample_noise_rms=0 +residue_noise_rms=0
-TYPICAL_MODEL := +gain1=0.999669 +offset1=-4.165e-05 +slope_a=1.99983 +offset_a=0.000118611 \
-	+slope_b=2.0009 +offset_b=-0.000148512 +threshold_hi=0.0993 +threshold_lo=-0.0993 \
+TYPICAL_MODEL := +gain1=0.9968 +offset1=-4.65e-05 +slope_a=1.99328 +offset_a=0.000113913 \
+	+slope_b=1.99444 +offset_b=-0.000163859 +dac_up_a=0.396648 +dac_down_a=0.39666 \
+	+dac_up_b=0.397153 +dac_down_b=0.397149 +threshold_hi=0.06545 +threshold_lo=-0.06545 \
 	+sample_noise_rms=72.684e-6 +cycle1_noise_rms=179.7e-6 +residue_noise_rms=209.7e-6
 
 # The histogram's sine is 0.5 dB over full scale so that it reaches both end codes.

@@ -113,28 +113,28 @@ proc converter::simulate {name deck {expected {}}} {
     return [finish [start $name $deck] $expected]
 }
 
-# Comparator thresholds: after one period in power-down the residue climbs in 0.2 mV steps,
-# one a strobe, through each threshold. A threshold is taken halfway into the step that
-# first flips its comparator.
-proc converter::threshold_deck {} {
+# Comparator thresholds: after one period in power-down the residue climbs by one step a
+# strobe, from first_hi upwards and then from first_lo downwards, through each threshold. A
+# threshold is taken halfway into the step that first flips its comparator.
+proc converter::threshold_deck {common_mode first_hi first_lo step} {
     variable tclk
     set steps 51
     set levels {}
     for {set k 0} {$k < $steps} {incr k} {
-        lappend levels [expr {0.095 + 0.0002 * $k}]
+        lappend levels [expr {$first_hi + $step * $k}]
     }
     for {set k 0} {$k < $steps} {incr k} {
-        lappend levels [expr {-0.095 - 0.0002 * $k}]
+        lappend levels [expr {$first_lo - $step * $k}]
     }
 
     # level k is at the comparators through period k + 1, from 100 ns after its rising edge
     foreach side {p n} sign {1 -1} {
-        set points "0 [format %.5f [expr {0.6 + $sign * [lindex $levels 0] / 2}]]"
+        set points "0 [format %.5f [expr {$common_mode + $sign * [lindex $levels 0] / 2}]]"
         for {set k 1} {$k < [llength $levels]} {incr k} {
             set time [expr {$k * $tclk + $tclk + 100e-9}]
-            set before [expr {0.6 + $sign * [lindex $levels [expr {$k - 1}]] / 2}]
-            set after [expr {0.6 + $sign * [lindex $levels $k] / 2}]
-            append points [format " %.6e %.5f %.6e %.5f" [expr {$time - 1e-9}] $before $time $after]
+            set before [expr {$common_mode + $sign * [lindex $levels [expr {$k - 1}]] / 2}]
+            set after [expr {$common_mode + $sign * [lindex $levels $k] / 2}]
+            append points [format " %.6e %.6f %.6e %.6f" [expr {$time - 1e-9}] $before $time $after]
         }
         set pwl($side) $points
     }
@@ -142,7 +142,7 @@ proc converter::threshold_deck {} {
     set negative_from [expr {($steps + 1) * $tclk}]
 
     return [string map [list @P@ $pwl(p) @N@ $pwl(n) @STOP@ $stop @FROM@ $negative_from \
-        @TCLK@ $tclk] {
+        @TCLK@ $tclk @HALF_STEP@ [expr {$step / 2}]] {
 .param tclk=@TCLK@
 vavdd avdd 0 {vdd}
 vrefp vrefp 0 0.8
@@ -155,7 +155,7 @@ rpd pd_drive pd 100
 vstrobe strobe_drive 0 pulse(0 {dvdd} {1.5*tclk+2.175n} 0.25n 0.25n {tclk/2-0.75n} {tclk})
 rstrobe strobe_drive strobe 1k
 
-* OTA outputs around 0.6 V, 100 Ohm a side
+* OTA outputs around their common mode, 100 Ohm a side
 voutp outp_drive 0 pwl(@P@)
 voutn outn_drive 0 pwl(@N@)
 routp outp_drive outp 100
@@ -182,14 +182,107 @@ let at_hi = thi - 10n
 let at_lo = tlo - 10n
 meas tran rhi find residue at=$&at_hi
 meas tran rlo find residue at=$&at_lo
-let threshold_hi = 1000*(rhi - 0.0001)
-let threshold_lo = 1000*(rlo + 0.0001)
+let threshold_hi = 1000*(rhi - @HALF_STEP@)
+let threshold_lo = 1000*(rlo + @HALF_STEP@)
 echo "threshold_hi_mv = $&threshold_hi"
 echo "threshold_lo_mv = $&threshold_lo"
 .endc
 
 .end
 }]
+}
+
+proc converter::threshold_text {name common_mode first_hi first_lo step} {
+    return "* comparator thresholds, $name\n.include [environment SIGNOFF_HEADER]\n.include [environment SIGNOFF_NETLIST]\n[threshold_deck $common_mode $first_hi $first_lo $step]"
+}
+
+# Both thresholds at one common mode, first in 2.5 mV steps from 10 mV and then in 0.2 mV
+# steps from 2.5 mV inside the first result
+proc converter::thresholds {name common_mode} {
+    set coarse [simulate ${name}_coarse [threshold_text "$name, coarse" $common_mode 0.01 -0.01 0.0025] \
+        {threshold_hi_mv threshold_lo_mv}]
+    set first_hi [expr {[dict get $coarse threshold_hi_mv] / 1000.0 - 0.0025}]
+    set first_lo [expr {[dict get $coarse threshold_lo_mv] / 1000.0 + 0.0025}]
+    return [simulate $name [threshold_text $name $common_mode $first_hi $first_lo 0.0002] \
+        {threshold_hi_mv threshold_lo_mv}]
+}
+
+# Delay from CLK at the core to the sequencer lines at the core, in the converter deck's own
+# sequencer model, bridges and buffers, from READY into the first cycle 2
+proc converter::line_delay_deck {} {
+    global root
+    set converter [read_file [file join $root benches adc_dc.sp]]
+    set sources [regexp -all -inline -line {^\.(?:include|model sequencer_model) .*$} $converter]
+    if {[llength $sources] != 3} {
+        fail "benches/adc_dc.sp no longer has two .include lines and the sequencer model"
+    }
+    return "[string map [list {$ROOT} $root] [join $sources \n]]\n[string trimleft {
+.param tclk=833.333n t0=100n
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrefp vrefp 0 0.8
+vrefn vrefn 0 0.4
+vcm vcm 0 0.6
+vinp vinp 0 0.6
+vinn vinn 0 0.6
+
+vclk clk_src 0 pulse(0 {dvdd} {t0-1n} 2n 2n {tclk/2-2n} {tclk})
+rclk clk_src clk 100
+vpd pd_src 0 pwl(0 {dvdd} {t0+2*tclk-11n} {dvdd} {t0+2*tclk-9n} 0)
+rpd pd_src pd 100
+
+xdut avdd dvdd 0 vinp vinn vrefp vrefn vcm clk pd
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done ready demica
+
+.save v(clk) v(xdut.run) v(xdut.smp) v(xdut.xfer) v(xdut.sel_a) v(dvdd)
+
+.control
+option reltol=1e-3
+tran 0.5n 7.6u 0 10n
+meas tran vhigh find v(dvdd) at=1u
+let half = vhigh/2
+
+* READY's edge raises run and smp, the next starts cycle 1 and the one after cycle 2
+foreach edge 6 7 8
+  let from = 100n + ($edge - 0.5)*833.333n
+  meas tran clock_$edge when v(clk)=$&half rise=1 from=$&from
+end
+meas tran run_rise when v(xdut.run)=$&half rise=1 from=4.7u
+meas tran smp_rise when v(xdut.smp)=$&half rise=1 from=4.7u
+meas tran smp_fall when v(xdut.smp)=$&half fall=1 from=5.5u
+meas tran xfer_rise when v(xdut.xfer)=$&half rise=1 from=5.5u
+meas tran sel_rise when v(xdut.sel_a)=$&half rise=1 from=5.5u
+meas tran xfer_fall when v(xdut.xfer)=$&half fall=1 from=6.4u
+meas tran sel_fall when v(xdut.sel_a)=$&half fall=1 from=6.4u
+let delays = vector(7)
+let delays[0] = run_rise - clock_6
+let delays[1] = smp_rise - clock_6
+let delays[2] = smp_fall - clock_7
+let delays[3] = xfer_rise - clock_7
+let delays[4] = sel_rise - clock_7
+let delays[5] = xfer_fall - clock_8
+let delays[6] = sel_fall - clock_8
+let line_delay_ns = 1e9*mean(delays)
+let line_delay_min_ns = 1e9*vecmin(delays)
+let line_delay_max_ns = 1e9*vecmax(delays)
+echo "line_delay_ns = $&line_delay_ns"
+echo "line_delay_min_ns = $&line_delay_min_ns"
+echo "line_delay_max_ns = $&line_delay_max_ns"
+.endc
+
+.end
+}]"
+}
+
+# The bit block with the sequencer lines at the converter's delay
+proc converter::steps_text {line_delay} {
+    set text [deck_text bitblock_steps "* bit block slopes, offsets and sub-DAC steps"]
+    set line ".param tclk=833.333n t0=100n line_delay=[format %.4f [expr {1e9 * $line_delay}]]n"
+    if {[regsub -line {^\.param tclk=.* line_delay=.*$} $text $line text] != 1} {
+        fail "benches/bitblock_steps.sp has no single .param line with line_delay"
+    }
+    return $text
 }
 
 # One capacitor of a pair, for the kT/C of the sample
@@ -249,11 +342,15 @@ proc converter::main {} {
         lappend conversions [start adc_dc_$half $deck]
     }
 
-    # Block simulations
-    set block [simulate bitblock_dc [deck_text bitblock_dc "* bit block slopes and offsets"] \
-        {gain_cycle1 cycle1_output_zero_mv slope_pair_a offset_pair_a_mv slope_pair_b offset_pair_b_mv}]
-    set thresholds [simulate thresholds "* comparator thresholds\n.include [environment SIGNOFF_HEADER]\n.include [environment SIGNOFF_NETLIST]\n[threshold_deck]" \
-        {threshold_hi_mv threshold_lo_mv}]
+    # Block simulations. The bit block takes its lines at the converter's delay from CLK,
+    # since that delay moves its gains and sub-DAC steps by some 0.2 %, and the thresholds
+    # are taken at the OTA's output common mode, which moves them by 30 mV and more.
+    set lines [simulate line_delay "* sequencer line delay\n.include [environment SIGNOFF_HEADER]\n.include [environment SIGNOFF_NETLIST]\n[line_delay_deck]" \
+        {line_delay_ns}]
+    set block [simulate bitblock_steps [steps_text [expr {[dict get $lines line_delay_ns] * 1e-9}]] \
+        {gain_cycle1 cycle1_output_zero_mv slope_pair_a offset_pair_a_mv slope_pair_b offset_pair_b_mv
+        dac_up_a dac_down_a dac_up_b dac_down_b output_common_mode_mv}]
+    set thresholds [thresholds thresholds [expr {[dict get $block output_common_mode_mv] / 1000.0}]]
     set capacitor [simulate capacitor "* pair capacitor\n.include [environment SIGNOFF_HEADER]\n[capacitor_deck]" \
         {c_unit_ff}]
     set noise [simulate bitblock_noise [deck_text bitblock_noise "* bit block noise"] \
@@ -272,6 +369,10 @@ proc converter::main {} {
         offset_a [expr {[dict get $block offset_pair_a_mv] / 1000.0}] \
         slope_b [dict get $block slope_pair_b] \
         offset_b [expr {[dict get $block offset_pair_b_mv] / 1000.0}] \
+        dac_up_a [dict get $block dac_up_a] \
+        dac_down_a [dict get $block dac_down_a] \
+        dac_up_b [dict get $block dac_up_b] \
+        dac_down_b [dict get $block dac_down_b] \
         threshold_hi [expr {[dict get $thresholds threshold_hi_mv] / 1000.0}] \
         threshold_lo [expr {[dict get $thresholds threshold_lo_mv] / 1000.0}] \
         sample_noise_rms $sample_noise \
@@ -280,6 +381,8 @@ proc converter::main {} {
         print model_$name $value
     }
     print c_unit_ff [dict get $capacitor c_unit_ff]
+    print line_delay_ns [dict get $lines line_delay_ns]
+    print output_common_mode_mv [dict get $block output_common_mode_mv]
 
     # The model on the same eight inputs
     set model_codes [file join $work model_codes.txt]

@@ -48,6 +48,10 @@ module model_residue;
     initial begin
         #1;
         core.vref = VREF;
+        core.dac_up_a = VREF;
+        core.dac_down_a = VREF;
+        core.dac_up_b = VREF;
+        core.dac_down_b = VREF;
         core.slope_a = SLOPE;
         core.slope_b = SLOPE;
         #(2 * PERIOD) pd = 1'b0;

@@ -12,6 +12,7 @@ source [file join $root scripts spectrum.tcl]
 namespace eval model_sndr {
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
     variable model_names {vref gain1 offset1 slope_a offset_a slope_b offset_b
+        dac_up_a dac_down_a dac_up_b dac_down_b
         threshold_hi threshold_lo sample_noise_rms cycle1_noise_rms residue_noise_rms seed}
     variable tone_names {points cycles amplitude_dbfs}
     variable integer_names {seed points cycles}

@@ -159,18 +159,20 @@ Model figure                          Typical   Run
 ===================================== ========= ============================================
 Agreement with the transistor codes   0.84 LSB  last check, model bench, 1.00 LSB at the others
 SNDR, tone near fs/10, -1 dBFS        57.9 dB   last check, 58.3 and 57.4 dB at the others
-SFDR                                  81.7 dB   make model_record, seed 1
-ENOB                                  9.33 bit  make model_record, seed 1
-Worst DNL                             0.17 LSB  make model_record, sine histogram
-Worst INL                             0.15 LSB  make model_record, sine histogram
+SFDR                                  63.4 dB   make model_record, seed 1
+ENOB                                  9.08 bit  make model_record, seed 1
+Worst DNL                             0.56 LSB  make model_record, sine histogram
+Worst INL                             1.09 LSB  make model_record, sine histogram
 ===================================== ========= ============================================
 
 The SNDR misses the specification's stretch figure of 58 dB at typical and
-fast_hot. Without noise the model gives 60.96 dB, so noise sets it. The
-agreement sits on its 1 LSB limit at slow_cold and fast_hot, where the
-transistors give one code less than the model at -0.1015, -0.0985 and
--0.0305 V. The DNL and INL are mostly the scatter
-of about 200 hits a code under that noise.
+fast_hot. Without noise the model gives 60.96 dB, so noise sets it. In that
+check the agreement sat on its 1 LSB limit at slow_cold and fast_hot. With
+the converter's line timing, sub-DAC steps and thresholds in the model, one
+``adc_dc`` run a corner gave 0 LSB at all three and an SNDR of 56.4 dB at
+typical (Design failures, Model agreement on its limit). With the
+measured sub-DAC steps the DNL and INL show a jump at the decision levels,
+well above the scatter of about 200 hits a code under that noise.
 
 The active power limit holds at typical alone. Its slow_cold and fast_hot
 figures are from the plain ngspice ``wakeup`` runs, core extracted, that

@@ -163,3 +163,88 @@ headers). The settling error at fast_hot stayed at 0.016 %
 (``signoff run signoff/bitblock.toml``). ``adc_dc`` at fast_hot then gave
 57.49 dB (``signoff sim``, core extracted), so the row is still short
 there (``signoff/pending``).
+
+Model agreement on its limit
+----------------------------
+
+The ``adc_dc`` bench gave a model agreement of exactly 1.000 LSB at
+slow_cold and fast_hot, on its limit, and 0.838 LSB at typical. At
+slow_cold and fast_hot the transistors gave one code less than the model at
+-0.1015, -0.0985 and -0.0305 V, and at slow_cold the codes were 32, 381,
+385, 472, 638, 642, 836 and 991 on transistors against 32, 382, 386, 473,
+638, 642, 836 and 991 on the model.
+
+The block simulations behind the model left out three things that the
+converter has. We measured each at slow_cold, core extracted, with
+``bitblock_dc`` at both line timings and with the decks that are now in
+``adc_dc``.
+
+1. ``bitblock_dc`` drives the sequencer lines 2 to 3 ns after each rising
+   clock edge, while in the converter they reach the core 0.585 ns after
+   CLK, through the sequencer's bridges and buffers. With the lines at that
+   delay the cycle-1 gain fell from 0.99955 to 0.99780, pair B's slope from
+   2.0005 to 1.9969 and pair A's from 1.9999 to 1.9974, which is 0.5 to
+   0.7 mV at a 0.4 V residue.
+2. ``bitblock_dc`` keeps both sub-DACs at mid, and the model took every step
+   as Vref. With the converter's line timing the steps are 2.1 mV short on
+   pair B and 1.8 mV short on pair A, up and down alike. That is 1.4 LSB at
+   the input where the first step falls in cycle 2, and half as much for
+   each cycle later.
+3. The thresholds were found with the comparator inputs at 0.6 V. At the
+   residue instants the OTA output sits at 636 mV, and there the
+   thresholds are +/-70 mV instead of +/-100.3 mV. The digit correction
+   hides this by itself, but it sends -0.0985 and +0.0985 V through a
+   sub-DAC step in cycle 2.
+
+We then ran ``benches/model_dc.sv`` with the slow_cold figures of those
+runs. The line timing alone gave an agreement of 0.837 LSB, the line timing
+and the sub-DAC steps 1.000 LSB, and only all three together gave the
+transistors' eight codes.
+
+A new deck, ``benches/bitblock_steps.sp``, takes four samples through cycle
+1, a pair B cycle and a pair A cycle, with the sub-DAC up or down in the
+pair A cycle of two of them and in the pair B cycle of the other two. It
+gives the gains, slopes and offsets from the cycles at mid, each step as
+its departure from its pair's line, and the OTA's output common mode.
+``adc_dc`` now measures the line delay in the converter deck from READY
+into the first cycle 2, runs the new deck with its lines at that delay, and
+finds both thresholds at that common mode in 2.5 mV and then 0.2 mV steps.
+The model takes an up and a down step for each pair, and a gain-2 cycle
+gives slope * v + offset - step. ``bitblock_dc`` is unchanged and still
+gives the slope rows.
+
+Each corner was run once with ``signoff sim`` of ``adc_dc``, core extracted
+and the other blocks as schematics. The block simulations finished inside
+the transistor conversion, which took 16.6 minutes at slow_cold.
+
+========================= ================ ================ ================
+Figure                    typical          slow_cold        fast_hot
+========================= ================ ================ ================
+Line delay                0.509 ns         0.585 ns         0.491 ns
+Output common mode        650.0 mV         636.3 mV         674.8 mV
+Thresholds                +/-65.45 mV      +/-70.25 mV      +/-57.25 mV
+Pair A step up, down      396.65, 396.66   398.22, 398.23   396.40, 396.40
+Pair B step up, down      397.15, 397.15   397.87, 397.84   396.88, 396.88
+Model agreement           0.000 LSB        0.000 LSB        0.000 LSB
+========================= ================ ================ ================
+
+The steps are in mV. At slow_cold and fast_hot both the transistors and the
+model now give 32, 381, 385, 472, 638, 642, 836 and 991, and at typical
+both give 32, 381, 385, 473, 638, 642, 836 and 991.
+
+The two end inputs sit on code edges (32.5 and 992.5 on an ideal
+converter), so the model's sample noise decides their codes. With the
+slow_cold parameters in ``benches/model_dc.sv`` and seeds 2 to 6 in place
+of 1 the agreement was 0.64 to 1.00 LSB, against 1.00 to 1.64 LSB with the
+old parameters, and without noise 0.68 LSB against 1.00 LSB. At typical and
+fast_hot the same seeds gave 0 or 1.00 LSB and no noise 0 LSB.
+
+The model's SNDR fell to 56.41, 57.19 and 55.74 dB at typical, slow_cold
+and fast_hot, from 57.91, 58.27 and 57.36 dB in the last whole check. Each
+step is now 1 to 2 mV short of half its pair's slope times Vref, so the
+model carries a small jump at every decision level into the tone. With the
+lines at the converter's delay the slopes are also 0.16 % to 0.38 % low,
+more than the 0.15 % that ``bitblock_dc`` is held to with its later lines,
+and the thresholds at the OTA's output common mode use 30 to 43 mV of the
+digit correction's 100 mV. Both belong to the design and are not mended
+here.

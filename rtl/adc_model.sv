@@ -2,9 +2,11 @@
 //
 // The model follows the sequencer lines as the clock generator decodes them. While idle,
 // pair A tracks VIN and the sample taken at the falling CLK edge keeps its kT/C noise.
-// Cycle 1 gives gain1 * vin + offset1 with its own noise, and every gain-2 cycle takes
-// slope * v - d * vref + offset with the slope and offset of the pair in feedback. Both
-// comparators decide on the new residue just after the falling edge and hold until the next.
+// Cycle 1 gives gain1 * vin + offset1 with its own noise, and every gain-2 cycle gives
+// slope * v + offset - step with the slope, offset and sub-DAC steps of the pair in feedback.
+// The step is the pair's dac_up for d = +1, minus its dac_down for d = -1 and zero at mid,
+// each vref unless given. Both comparators decide on the new residue just after the falling
+// edge and hold until the next.
 
 `timescale 1ns / 1ps
 
@@ -30,6 +32,10 @@ module adc_model (
     real offset_a;
     real slope_b;
     real offset_b;
+    real dac_up_a;
+    real dac_down_a;
+    real dac_up_b;
+    real dac_down_b;
     real threshold_hi;
     real threshold_lo;
     real sample_noise_rms;
@@ -62,6 +68,17 @@ module adc_model (
         void'($value$plusargs("offset_a=%f", offset_a));
         void'($value$plusargs("slope_b=%f", slope_b));
         void'($value$plusargs("offset_b=%f", offset_b));
+
+        // sub-DAC steps, vref unless given
+        dac_up_a = vref;
+        dac_down_a = vref;
+        dac_up_b = vref;
+        dac_down_b = vref;
+        void'($value$plusargs("dac_up_a=%f", dac_up_a));
+        void'($value$plusargs("dac_down_a=%f", dac_down_a));
+        void'($value$plusargs("dac_up_b=%f", dac_up_b));
+        void'($value$plusargs("dac_down_b=%f", dac_down_b));
+
         void'($value$plusargs("threshold_hi=%f", threshold_hi));
         void'($value$plusargs("threshold_lo=%f", threshold_lo));
         void'($value$plusargs("sample_noise_rms=%f", sample_noise_rms));
@@ -79,6 +96,10 @@ module adc_model (
         normal = $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
 
+    function automatic real step(real d, real up, real down);
+        step = d > 0.0 ? up : d < 0.0 ? -down : 0.0;
+    endfunction
+
     // The amplify phase ends at the falling edge
     always @(negedge clk) begin
         if (!pd) begin
@@ -94,10 +115,10 @@ module adc_model (
                 if (cycle1_noise_rms > 0.0)
                     residue = residue + cycle1_noise_rms * normal();
             end else if (sel_a) begin
-                residue = slope_a * residue - digit * vref + offset_a
+                residue = slope_a * residue - step(digit, dac_up_a, dac_down_a) + offset_a
                           + residue_noise_rms * normal();
             end else begin
-                residue = slope_b * residue - digit * vref + offset_b
+                residue = slope_b * residue - step(digit, dac_up_b, dac_down_b) + offset_b
                           + residue_noise_rms * normal();
             end
 

@@ -64,8 +64,10 @@ ended in SIGNOFF PASS. What is not met is in `signoff/pending` with its reason.
 | flow_setup_slack | at least 0 ns | 2.07 ns | | | sequencer_flow | routed sequencer |
 | flow_hold_slack | at least 0 ns | 0.08 ns | | | sequencer_flow | routed sequencer |
 
-`model_agreement` sits on its limit at slow_cold and fast_hot, where the transistors give one
-code less than the model at -0.1015, -0.0985 and -0.0305 V. `sndr` is a stretch row and
+In that check `model_agreement` sat on its limit at slow_cold and fast_hot. The model now takes
+the converter's line timing, the sub-DAC steps and the thresholds at the OTA's output common
+mode, and one `adc_dc` run a corner then gave 0 LSB at all three and a lower SNDR (Design
+failures, Model agreement on its limit). `sndr` is a stretch row and
 gates nothing. `residue_settling` is judged twice. `signoff/demica.toml` runs the core inside the analog
 core, and `signoff/bitblock.toml` runs the bit block alone with its bias and switch lines from
 the bench (`doc/layout.rst`), so that only drawn cells are simulated. In the same run the
