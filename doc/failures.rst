@@ -248,3 +248,40 @@ more than the 0.15 % that ``bitblock_dc`` is held to with its later lines,
 and the thresholds at the OTA's output common mode use 30 to 43 mV of the
 digit correction's 100 mV. Both belong to the design and are not mended
 here.
+
+Switch lines from PWL sources moved the residue slope
+-----------------------------------------------------
+
+To shorten ``bitblock_dc`` the clock generator was replaced by PWL switch
+lines behind 1 kOhm, with the bias, ladder and comparators of the core. At
+fast_hot the worse slope error went from 0.0339 % to 0.060 %. Lines that
+took every edge's 50 % time and 20 to 80 % time from the clock generator
+in the same deck still gave 0.0375 % for pair B and 0.0209 % for pair A,
+against 0.0339 % and 0.0249 %. Behind 1 mOhm they gave 0.0427 %.
+
+We recorded the 38 lines at the bit block's pins in the core deck and
+drove the bit block with those waveforms. That gave 0.0337 % and 0.0250 %,
+so the lines decide the whole difference. Putting the recorded waveform
+back one line group at a time placed pair B's part on ``b_tv`` and
+``b_tv_b``, the top-plate lines whose opening at the falling edge ends
+pair B's sample. Their recorded edges alone took back 0.0070 of the
+0.0089 points, the bottom-plate lines nothing, and each pair's slope
+followed its own lines. At the opening edge the straight ramps were within
+7 ps of the real ones from 20 to 80 %, and differ in the tails: ``b_tv`` reaches
+5 % 46 ps later and ``b_tv_b`` 95 % 76 ps later, where both devices should
+already be off. Adding points to a ramp without changing it moved the
+slope error by 0.0013 points, which is the deck's own scatter at
+reltol 1e-4. At reltol 1e-5 the clock-generator deck moved by 0.0003
+points and the straight-edge deck kept its gap, so the gap is in the
+waveform. At typical the straight edges behind 1 mOhm gave pair B
+0.0526 % against 0.0452 %, and the recorded ``b_tv`` and ``b_tv_b`` edges
+alone brought it to 0.0450 %.
+
+Nothing in the design was changed. The slope rows keep the transistor
+clock generator, because only the recorded waveforms reproduce it, and
+those take as long to simulate as the clock generator. A line deck also
+cannot repeat a mismatch sample, since the kit draws its mismatch once an
+instance in netlist order and the clock generator's devices come before
+the bit block's. All runs were ``bitblock_dc`` on the extracted core, at
+fast_hot unless named, in plain ngspice on the deck that signoff wrote, with
+the clock generator's lines put in its place for the line decks.

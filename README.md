@@ -118,11 +118,14 @@ typical). At 1e-3 `bitblock_dc` moved the slope error by up to 0.0023 points, so
 A bit block driven by PWL switch lines in place of the clock generator was also tried for
 `bitblock_dc`, with the bias, ladder and comparators of the core, the decode of
 `doc/core.rst` and the clock generator's edge times (`scripts/switch_lines.tcl`). It ran in
-1.5 minutes, but the slope error went from 0.0337 % to 0.060 % at fast_hot, and 0.0596 % with
-the clock generator's fast_hot edge times or 0.063 % behind 300 Ohm instead of 1 kOhm. The
-cause was not found, so the converter's slope rows keep the transistor clock generator. The
-drawn core's own settling bench uses those lines, since there the settling error is the same
-as inside the core (below).
+1.5 minutes, but the slope error went from 0.0337 % to 0.060 % at fast_hot, and 0.0596 %
+with the clock generator's fast_hot edge times or 0.063 % behind 300 Ohm instead of 1 kOhm.
+The slope follows the shape of the line edges, not only their times (for pair B those of
+`b_tv` and `b_tv_b`, which end its sample), and only the recorded waveforms of the clock
+generator gave its slope again, in as long a run (Design failures, "Switch lines from PWL
+sources moved the residue slope"). So the converter's slope rows keep the transistor clock
+generator. The drawn core's own settling bench uses those lines, since there the settling
+error is the same as inside the core (below).
 
 ## Using the macro
 
