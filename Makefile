@@ -100,7 +100,8 @@ signoff: netlists cosim layout
 	signoff run $(CONFIG)
 	signoff run signoff/bitblock.toml
 
-# Benches outside sign-off, four ngspice runs at a time, results under build/crossings and build/review.
+# Benches outside sign-off, four ngspice runs at a time unless CROSSINGS_SLOTS is set, results under
+# build/crossings and build/review.
 # Run one of the two targets at a time, since each keeps its own count of runs.
 crossings: netlists cosim layout
 	tclsh scripts/crossings.tcl crossings

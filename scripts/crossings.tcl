@@ -4,7 +4,8 @@ namespace eval crossings {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable config signoff/demica.toml
     variable limits_file signoff/demica.limits.toml
-    variable slots 4
+    # cores in use at once, four unless CROSSINGS_SLOTS says otherwise
+    variable slots [expr {[info exists ::env(CROSSINGS_SLOTS)] ? $::env(CROSSINGS_SLOTS) : 4}]
     variable poll_ms 5000
     variable jobs [dict create]
     variable order {}
@@ -112,6 +113,10 @@ proc crossings::define {} {
     signoff_job review pd_current_dvdd_high pd_current fast_hot at {vdd=1.08}
     signoff_job review level_shifter_avdd_high level_shifter slow_cold at {vdd=1.32}
     signoff_job review level_shifter_dvdd_high level_shifter slow_cold at {dvdd=1.32}
+
+    # R5: the converter with the supplies apart
+    signoff_job review adc_dc_avdd_high adc_dc fast_hot at {dvdd=1.08} cores 3
+    signoff_job review adc_dc_dvdd_high adc_dc fast_hot at {vdd=1.08} cores 3
 
     # R9: virtual-ground error against residue at ff, 70 C and 1.08 V
     deck_job review bitblock_dc_virtual_ground bitblock_dc bitblock_dc_ff_1v08_70c \
