@@ -72,7 +72,7 @@ foreach stretch 0 5u
   reset
   let ext = $stretch
   let tstop = 100n + 16*tc + 2*ext
-  tran 0.5n $&tstop 0 2n
+  tran 0.5n $&tstop 0 10n
   let residue = v(xcore.outp) - v(xcore.outn)
 
   * 2 ns before the falling edge that ends each amplify phase
