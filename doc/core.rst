@@ -123,7 +123,11 @@ edge, and ``ph2`` is CLK low less the non-overlap after the falling
 edge. A blank of the same length follows every rising edge, and every
 switch that acts in the amplify state is open during it. That makes
 each change at a rising edge break before make, and covers the delay of
-the sequencer lines, which change just after that edge. The blank of the
+the sequencer lines, which change just after that edge. The six sequencer
+lines reach the decode through latches that pass only while the late blank
+is on, and in power-down, and hold otherwise. A sequencer line that arrives
+before the late blank has started therefore waits for it, whatever the
+sequencer's own delay. The blank of the
 top-plate lines (``a_ta``, ``b_ta``, ``clr``) starts at the rising edge
 and that of the bottom-plate lines about 2 ns later, so the OTA input
 is cut off before any bottom plate lets go. Inside the blank ``eq``

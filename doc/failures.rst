@@ -285,3 +285,31 @@ instance in netlist order and the clock generator's devices come before
 the bit block's. All runs were ``bitblock_dc`` on the extracted core, at
 fast_hot unless named, in plain ngspice on the deck that signoff wrote, with
 the clock generator's lines put in its place for the line decks.
+
+Sequencer lines ahead of the late blank
+---------------------------------------
+
+The model's block simulations showed the bit block's slopes 0.16 % to
+0.38 % low when the sequencer lines reached the core as fast as in the
+converter deck, about 0.5 ns after CLK, while ``bitblock_dc`` drives them
+2 to 3 ns after it. With the clock generator's schematic alone at typical
+and the sequencer lines 0.5 ns after CLK, every bottom-plate line that
+closes in the new state (``a_b1o``, ``a_b2o``, ``a_mid``, ``b_b1o``,
+``b_b2o``, ``b_mid`` and their complements) closed for 0.3 to 1.4 ns
+right after the rising edge. The late blank only starts about 2 ns after
+the edge, so a decode that changed before it let those lines through. With
+the lines 2 to 3 ns after CLK no line pulsed.
+
+Each of the six sequencer lines now enters the clock generator through a
+latch that passes only while the late blank is on, and in power-down, and
+holds otherwise. A line that arrives early then waits for the late blank.
+``bitblock_dc`` with the sequencer lines at 0.45 to 0.55 ns gave the same
+slope error as with 2 to 3 ns at fast_hot, 0.0656 % against 0.0656 %
+(``signoff sim``, core extracted). Against the clock generator without the
+latches the slope error at the bench's timing moved from 0.034 % to
+0.066 % at fast_hot and from 0.023 % to 0.053 % at slow_cold, mostly
+pair B, so those 2 to 3 ns lines had not been clear of the late blank
+either. In ``adc_dc`` at slow_cold the bit block deck at the converter's
+line timing now gives pair B 2.00106 against 2.0011 in ``bitblock_dc``,
+the sub-DAC steps are within 1.1 mV of Vref instead of 2.1 mV, and the
+model's SNDR went from 57.19 to 58.22 dB.
