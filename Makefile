@@ -40,13 +40,13 @@ lines:
 	tclsh scripts/switch_lines.tcl
 
 # Datasheet curves from typical runs outside sign-off, committed with this target. The
-# residue transfer takes pair B's parameters as the adc_dc bench printed them at typical
-# (signoff sim of adc_dc, core extracted).
+# residue transfer takes pair B's parameters and the thresholds as the adc_dc bench printed
+# them at typical in the last make check (core extracted).
 PLOTS := build/plots
-RESIDUE_SLOPE := 2.0009
-RESIDUE_OFFSET := -0.000148512
-THRESHOLD_HI := 0.0993
-THRESHOLD_LO := -0.0993
+RESIDUE_SLOPE := 2.00151
+RESIDUE_OFFSET := -0.000149487
+THRESHOLD_HI := 0.06545
+THRESHOLD_LO := -0.06545
 datasheet: netlists cosim layout plots
 	signoff sim $(CONFIG) ota_ac --corner typical -j 1 --samples 0 --out $(PLOTS)/ota_ac
 	gnuplot -c scripts/plot_ota_loop.gp $(PLOTS)/ota_ac/spec/ota_ac/typical/ota_loop.txt doc/ota_loop.png
@@ -56,15 +56,15 @@ datasheet: netlists cosim layout plots
 
 # The model's linearity and spectrum outside CI, to build/model_record and two pictures in
 # doc/. TYPICAL_MODEL holds the bit block, sub-DAC and comparator parameters as the adc_dc bench
-# printed them at typical (signoff sim of adc_dc, core extracted) and the noise of
-# benches/bitblock_noise.sp at typical (estimates from .noise, in volts). Cycle 1 and each
+# printed them at typical in the last make check (core extracted), with the noise of
+# benches/bitblock_noise.sp that it took (estimates from .noise, in volts). Cycle 1 and each
 # gain-2 cycle carry the OTA's noise and the kT/C of the pair that samples their output.
 MODEL_RECORD := build/model_record
 IDEAL_MODEL := +sample_noise_rms=0 +residue_noise_rms=0
-TYPICAL_MODEL := +gain1=0.9968 +offset1=-4.65e-05 +slope_a=1.99328 +offset_a=0.000113913 \
-	+slope_b=1.99444 +offset_b=-0.000163859 +dac_up_a=0.396648 +dac_down_a=0.39666 \
-	+dac_up_b=0.397153 +dac_down_b=0.397149 +threshold_hi=0.06545 +threshold_lo=-0.06545 \
-	+sample_noise_rms=72.684e-6 +cycle1_noise_rms=179.7e-6 +residue_noise_rms=209.7e-6
+TYPICAL_MODEL := +gain1=0.999966 +offset1=-4.19e-05 +slope_a=1.99786 +offset_a=0.000125347 \
+	+slope_b=2.00151 +offset_b=-0.000149487 +dac_up_a=0.398592 +dac_down_a=0.398582 \
+	+dac_up_b=0.39964 +dac_down_b=0.399637 +threshold_hi=0.06545 +threshold_lo=-0.06545 \
+	+sample_noise_rms=72.684e-6 +cycle1_noise_rms=169.367e-6 +residue_noise_rms=193.947e-6
 
 # The histogram's sine is 0.5 dB over full scale so that it reaches both end codes.
 HISTOGRAM := +points=262144 +cycles=409 +amplitude_dbfs=0.5

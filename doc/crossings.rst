@@ -10,7 +10,10 @@ at five such crossings. All figures come from the schematic, that is the
 xschem netlists with their estimated wire loads and no layout, and were
 made by ``make crossings`` before the core was drawn. The target now
 simulates the extracted OTA and bit block, and has not been run again on
-them.
+them, nor since the level shifter, the sequencer line latches and the
+taller Miller capacitors went in. It also holds ``adc_dc`` at ss, 1.08 V,
+70 C and at ff, 1.08 V, 70 C, where no named corner looks, and those two
+have not run either (``signoff/pending``).
 
 Crossings
 ---------

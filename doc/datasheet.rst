@@ -126,53 +126,50 @@ maximum are over the three corners.
 Figure                                Min       Typical   Max       Limit        Run and netlist
 ===================================== ========= ========= ========= ============ ===================================
 OTA DC gain                           83.1 dB   84.1 dB   84.1 dB   73 dB min    last check, ota_ac, OTA extracted
-OTA phase margin, worse loop          63.5 deg  64.5 deg  64.5 deg  60 deg min   last check, ota_ac, OTA extracted
-OTA unity-gain frequency, open loop             16.7 MHz                         last check, ota_ac, OTA extracted
-CMFB phase margin                     74.1 deg  74.3 deg  74.7 deg  45 deg min   last check, ota_ac, OTA extracted
-Bias start-up to 1%                   0.41 us   0.45 us   0.55 us   1 us max     last check, bias_startup, schematic
-Residue slope error, nominal          0.023 %   0.045 %   0.045 %   0.15 % max   last check, bitblock_dc, core extracted
-Residue slope error, worst seed         0.064 %   0.089 %   0.089 %   0.15 % max   last check, bitblock_dc, core extracted
-Residue settling error in 400 ns      0.0001 %  0.0002 %  0.015 %   0.05 % max   last check, bitblock_settle, core extracted
-Eight DC inputs, worst error          0.72 LSB  0.72 LSB  0.72 LSB  2 LSB max    last check, adc_dc, core extracted
+OTA phase margin, worse loop          73.3 deg  74.0 deg  74.0 deg  60 deg min   last check, ota_ac, OTA extracted
+OTA unity-gain frequency, open loop             12.8 MHz                         last check, ota_ac, OTA extracted
+CMFB phase margin                     79.9 deg  79.9 deg  80.1 deg  45 deg min   last check, ota_ac, OTA extracted
+Bias start-up to 1%                   0.41 us   0.46 us   0.56 us   1 us max     last check, bias_startup, schematic
+Residue slope error, nominal          0.053 %   0.076 %   0.076 %   0.15 % max   last check, bitblock_dc, core extracted
+Residue slope error, worst seed         0.092 %   0.110 %   0.110 %   0.15 % max   last check, bitblock_dc, core extracted
+Residue settling error in 400 ns      0.0004 %  0.0004 %  0.015 %   0.05 % max   last check, bitblock_settle, core extracted
+Eight DC inputs, worst error          0.34 LSB  0.34 LSB  0.68 LSB  2 LSB max    last check, adc_dc, core extracted
 READY after PD falls                  3.34 us   3.34 us   3.34 us   4.2 us max   last check, wakeup, core extracted
 First code after PD falls             13.34 us  13.34 us  13.34 us  14.2 us max  last check, wakeup, core extracted
 First conversion against settled      0 LSB     0 LSB     0 LSB     2 LSB max    last check, wakeup, core extracted
-Active power                          101.7 uW  157.5 uW  249.7 uW  240 uW typ   last check (typical), wakeup
-AVDD current in power-down            0.0004 uA 0.007 uA  0.152 uA  1 uA max     last check, pd_current, core extracted
-DVDD current in power-down                                1.02 uA                last check, pd_current, fast_hot
+Active power                          101.3 uW  157.2 uW  249.2 uW  240 uW typ   last check (typical), wakeup
+AVDD current in power-down            0.0007 uA 0.010 uA  0.179 uA  1 uA max     last check, pd_current, core extracted
+DVDD current in power-down                                1.05 uA                last check, pd_current, fast_hot
 ===================================== ========= ========= ========= ============ ===================================
 
-The power-down figures of the last check are from before the level shifter.
-With it, ``pd_current`` at fast_hot gave 0.179 uA of AVDD and 1.024 uA of DVDD
-(``signoff sim``, core extracted). The AVDD figure is higher than before
-because the gate leakage of the PD pull-downs now comes from AVDD.
+The power-down figures include the level shifter. The AVDD figure at
+fast_hot is higher than the 0.152 uA from before it, because the gate leakage
+of the PD pull-downs now comes from AVDD.
 
-The agreement and the SNDR come from the ``model`` bench of the last check,
+The agreement and the SNDR come from the ``adc_dc`` bench of the last check,
 the other model figures from ``make model_record`` with the typical parameters
 that the bench printed and the noise of ``benches/bitblock_noise.sp`` at
-typical, all estimates from .noise. Cycle 1 carries 180 uV rms and each gain-2 cycle 210 uV rms at its
-output, the OTA's noise with the kT/C of the pair that samples it, and the
-input sample 73 uV rms.
+typical that it took, all estimates from .noise. Cycle 1 carries 169 uV rms and
+each gain-2 cycle 194 uV rms at its output, the OTA's noise with the kT/C of
+the pair that samples it, and the input sample 73 uV rms.
 
 ===================================== ========= ============================================
 Model figure                          Typical   Run
 ===================================== ========= ============================================
-Agreement with the transistor codes   0.84 LSB  last check, model bench, 1.00 LSB at the others
-SNDR, tone near fs/10, -1 dBFS        57.9 dB   last check, 58.3 and 57.4 dB at the others
-SFDR                                  63.4 dB   make model_record, seed 1
-ENOB                                  9.08 bit  make model_record, seed 1
-Worst DNL                             0.56 LSB  make model_record, sine histogram
-Worst INL                             1.09 LSB  make model_record, sine histogram
+Agreement with the transistor codes   0.92 LSB  last check, adc_dc, 1.00 and 0.73 LSB at the others
+SNDR, tone near fs/10, -1 dBFS        57.6 dB   last check, 58.2 and 57.2 dB at the others
+SFDR                                  71.1 dB   make model_record, seed 1
+ENOB                                  9.27 bit  make model_record, seed 1
+Worst DNL                             0.27 LSB  make model_record, sine histogram
+Worst INL                             0.41 LSB  make model_record, sine histogram
 ===================================== ========= ============================================
 
 The SNDR misses the specification's stretch figure of 58 dB at typical and
-fast_hot. Without noise the model gives 60.96 dB, so noise sets it. In that
-check the agreement sat on its 1 LSB limit at slow_cold and fast_hot. With
-the converter's line timing, sub-DAC steps and thresholds in the model, one
-``adc_dc`` run a corner gave 0 LSB at all three and an SNDR of 56.4 dB at
-typical (Design failures, Model agreement on its limit). With the
-measured sub-DAC steps the DNL and INL show a jump at the decision levels,
-well above the scatter of about 200 hits a code under that noise.
+fast_hot. With ideal parameters and no noise the model gives 60.96 dB, so the
+noise of cycle 1 and the gain-2 cycles sets most of the gap. The model takes the
+converter's line timing, the sub-DAC steps and the thresholds at the OTA's
+output common mode from block simulations at each corner (Design failures,
+Model agreement on its limit).
 
 The active power limit holds at typical alone. Its slow_cold and fast_hot
 figures are from the plain ngspice ``wakeup`` runs, core extracted, that
@@ -189,19 +186,21 @@ Each picture is written by the make target that it names.
 
 OTA loop gain and phase at typical in both feedback configurations of the bit
 block, as ``ota_ac`` computes them from its Tian injections (``make datasheet``,
-``signoff sim`` at typical, OTA extracted). The crossovers are at 8.5 MHz in the gain-2 cycle and
-15.9 MHz in cycle 1, with 73.3 and 64.5 degrees of phase margin.
+``signoff sim`` at typical, OTA extracted). The crossovers are at 6.4 MHz in the gain-2 cycle and
+12.6 MHz in cycle 1, with 79.5 and 74.0 degrees of phase margin.
 
 .. image:: residue_transfer.png
 
 Residue transfer of one gain-2 cycle of the model with pair B's typical
-parameters from the ``model`` bench, against the ideal 2 Vin - D Vref
-(``make datasheet``).
+parameters as the ``adc_dc`` bench printed them, against the ideal
+2 Vin - D Vref (``make datasheet``).
 
 .. image:: wakeup.png
 
-PD release, READY and the first three DONE pulses with the OTA outputs, from
+PD release, READY and the first DONE pulses with the OTA outputs, from
 ``wakeup`` (``make datasheet``, ``signoff sim`` at typical, core extracted).
+This picture is from before the sequencer line latches and the taller
+Miller capacitors, and was not drawn again.
 
 .. image:: model_dnl_inl.png
 

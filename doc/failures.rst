@@ -160,7 +160,12 @@ typical, slow_cold and fast_hot, the unity-gain frequency at typical fell
 from 16.9 to 12.8 MHz, and the noise deck gives 153.0 uV for cycle 1 and
 179.8 uV for a gain-2 residue at typical (plain ngspice on signoff's
 headers). The settling error at fast_hot stayed at 0.016 %
-(``signoff run signoff/bitblock.toml``). ``adc_dc`` at fast_hot then gave
+(``signoff run signoff/bitblock.toml``). The residue slope error rose
+with it. Three ``bitblock_dc`` runs at typical, started together on one
+machine, gave 0.0452 % before the change, 0.0754 % with the taller
+capacitors and 0.0756 % with the sequencer line latches as well, mostly
+pair B's slope going above 2 (2.0015 against 2.0009), and took 563 s,
+590 s and 633 s. ``adc_dc`` at fast_hot then gave
 57.49 dB (``signoff sim``, core extracted), so the row is still short
 there (``signoff/pending``).
 
@@ -305,11 +310,13 @@ latch that passes only while the late blank is on, and in power-down, and
 holds otherwise. A line that arrives early then waits for the late blank.
 ``bitblock_dc`` with the sequencer lines at 0.45 to 0.55 ns gave the same
 slope error as with 2 to 3 ns at fast_hot, 0.0656 % against 0.0656 %
-(``signoff sim``, core extracted). Against the clock generator without the
-latches the slope error at the bench's timing moved from 0.034 % to
-0.066 % at fast_hot and from 0.023 % to 0.053 % at slow_cold, mostly
-pair B, so those 2 to 3 ns lines had not been clear of the late blank
-either. In ``adc_dc`` at slow_cold the bit block deck at the converter's
+(``signoff sim``, core extracted). At the bench's own timing the
+latches moved the slope error at typical from 0.0754 % to 0.0756 %
+(three ``bitblock_dc`` runs side by side on one machine, below the
+Miller capacitor note). In ``adc_dc`` at slow_cold the bit block deck at the converter's
 line timing now gives pair B 2.00106 against 2.0011 in ``bitblock_dc``,
 the sub-DAC steps are within 1.1 mV of Vref instead of 2.1 mV, and the
 model's SNDR went from 57.19 to 58.22 dB.
+In the last ``make check``, with the latches, the model agreed with the
+transistors within 0.919, 1.000 and 0.729 LSB at typical, slow_cold and
+fast_hot, and its SNDR was 57.55, 58.22 and 57.16 dB.

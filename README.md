@@ -30,77 +30,95 @@ specification's ranges in `doc/crossings.rst`, and the design faults met so far 
 ## Results
 
 Every figure below comes from the last `make check`, run by `.ci/run` on a clean clone of
-commit 0d20d2a with an empty HOME, in 51 minutes on 8 cores. The OTA and the bit block are simulated as their
+commit 9cc1b3a with an empty HOME, in 96 minutes on 8 cores. The OTA and the bit block are simulated as their
 extracted netlists (capacitance only, from `signoff/bitblock.toml`'s Magic extraction), and the
-bias, ladder, comparators and clock generator as their xschem schematics with estimated wire
-loads. The model rows come from the real-number model in `rtl/adc_model.sv`, whose parameters
-the `model` bench takes from its own block simulations at each corner. In the same run both
-drawn cells passed DRC and LVS, all four planted faults were caught, and both configurations
+bias, ladder, comparators, level shifter and clock generator as their xschem schematics with
+estimated wire loads. The model rows come from the real-number model in `rtl/adc_model.sv`,
+whose parameters the `adc_dc` bench takes from its own block simulations at each corner. In
+the same run both drawn cells passed DRC and LVS, all four planted faults were caught, and both configurations
 ended in SIGNOFF PASS. What is not met is in `signoff/pending` with its reason.
 
 | Row | Specification | typical | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | ota_dc_gain | at least 73 dB | 84.1 dB | 83.8 dB | 83.1 dB | ota_ac | OTA extracted |
-| ota_phase_margin | at least 60 deg | 64.5 deg | 64.4 deg | 63.5 deg | ota_ac | OTA extracted |
-| cmfb_phase_margin | at least 45 deg | 74.3 deg | 74.7 deg | 74.1 deg | ota_ac | OTA extracted |
-| bias_startup | at most 1 us | 0.45 us | 0.55 us | 0.41 us | bias_startup | schematic |
-| residue_slope | 2 +/- 0.15 % | 0.045 % | 0.023 % | 0.034 % | bitblock_dc | core extracted |
-| residue_slope_mismatch | 2 +/- 0.15 %, worst of 10 seeds | 0.089 % | 0.064 % | 0.080 % | bitblock_dc | core extracted |
-| residue_settling | at most 0.05 % | 0.0002 % | 0.0001 % | 0.015 % | bitblock_settle | core extracted |
-| convert_typical | at most 2 LSB | 0.72 LSB | | | adc_dc | core extracted |
-| dc_inputs | at most 2 LSB | 0.72 LSB | 0.72 LSB | 0.72 LSB | adc_dc | core extracted |
+| ota_phase_margin | at least 60 deg | 74.0 deg | 73.3 deg | 73.5 deg | ota_ac | OTA extracted |
+| cmfb_phase_margin | at least 45 deg | 79.9 deg | 79.9 deg | 80.1 deg | ota_ac | OTA extracted |
+| bias_startup | at most 1 us | 0.46 us | 0.56 us | 0.41 us | bias_startup | schematic |
+| residue_slope | 2 +/- 0.15 % | 0.076 % | 0.053 % | 0.066 % | bitblock_dc | core extracted |
+| residue_slope_mismatch | 2 +/- 0.15 %, worst of 10 seeds | 0.110 % | 0.092 % | 0.100 % | bitblock_dc | core extracted |
+| residue_settling | at most 0.05 % | 0.0004 % | 0.0004 % | 0.015 % | bitblock_settle | core extracted |
+| convert_typical | at most 2 LSB | 0.34 LSB | | | adc_dc | core extracted |
+| dc_inputs | at most 2 LSB | 0.34 LSB | 0.68 LSB | 0.34 LSB | adc_dc | core extracted |
 | ready_time | at most 4.2 us | 3.34 us | 3.34 us | 3.34 us | wakeup | core extracted |
 | first_conversion | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | wakeup | core extracted |
 | first_code_time | at most 14.2 us | 13.34 us | 13.34 us | 13.34 us | wakeup | core extracted |
-| active_power | at most 240 uW | 157.5 uW | | | wakeup | core extracted |
-| pd_current | at most 1 uA | 0.007 uA | 0.0004 uA | 0.152 uA | pd_current | core extracted |
-| model_agreement | at most 1 LSB | 0.838 LSB | 1.000 LSB | 1.000 LSB | model | model against core extracted |
+| active_power | at most 240 uW | 157.2 uW | | | wakeup | core extracted |
+| pd_current | at most 1 uA | 0.010 uA | 0.0007 uA | 0.179 uA | pd_current | core extracted |
+| model_agreement | at most 1 LSB | 0.919 LSB | 1.000 LSB | 0.729 LSB | adc_dc | model against core extracted |
 | model_residue_upper | 195.9 to 196.1 mV | 195.98 mV | | | model_residue | model |
 | model_residue_lower | -196.1 to -195.9 mV | -195.98 mV | | | model_residue | model |
-| sndr (stretch) | at least 58 dB | 57.91 dB | 58.27 dB | 57.36 dB | model | model, noise from .noise of the OTA extracted |
+| sndr (stretch) | at least 58 dB | 57.55 dB | 58.22 dB | 57.16 dB | adc_dc | model, noise from .noise of the core extracted |
 | sequencer_bench | 0 failures | 0 | | | sequencer_bench | RTL |
 | sequencer_reset | 0 unknown outputs | 0 | | | sequencer_reset | RTL |
 | flow_violations | 0 | 0 | | | sequencer_flow | routed sequencer |
 | flow_setup_slack | at least 0 ns | 2.07 ns | | | sequencer_flow | routed sequencer |
 | flow_hold_slack | at least 0 ns | 0.08 ns | | | sequencer_flow | routed sequencer |
 
-In that check `model_agreement` sat on its limit at slow_cold and fast_hot. The model now takes
-the converter's line timing, the sub-DAC steps and the thresholds at the OTA's output common
-mode, and one `adc_dc` run a corner then gave 0 LSB at all three and a lower SNDR (Design
-failures, Model agreement on its limit). `sndr` is a stretch row and
-gates nothing. `residue_settling` is judged twice. `signoff/demica.toml` runs the core inside the analog
-core, and `signoff/bitblock.toml` runs the bit block alone with its bias and switch lines from
-the bench (`doc/layout.rst`), so that only drawn cells are simulated. In the same run the
-second gave 0.0002 %, 0.0002 % and 0.016 % on the extracted netlist, and signed off with
-SIGNOFF PASS. At typical the eight DC inputs convert to codes 32, 381, 385, 473, 638, 642,
-836 and 991, against 32, 382, 386, 473, 638, 642, 836 and 992 for an ideal converter. The
-OTA's worse phase margin is that of the cycle-1 loop (both capacitors in feedback) at every
-corner, and the extracted OTA has about 5 degrees less than its schematic. Active power at
-typical includes 4.0 uW from the references, and at fast_hot it was 249.7 uW, where the
+`model_agreement` is at most 1 LSB at every corner and sits on it at slow_cold, where the
+transistors give one code less than the model at -0.1015 V and one more at 0.2535 V. The
+model takes the converter's line timing, the sub-DAC steps and the thresholds at the OTA's
+output common mode from block simulations at the corner (Design failures, Model agreement
+on its limit). `sndr` is a stretch row and gates nothing. `residue_settling` is judged
+twice. `signoff/demica.toml` runs the core inside the analog core, and `signoff/bitblock.toml`
+runs the bit block alone with its bias and switch lines from the bench (`doc/layout.rst`),
+so that only drawn cells are simulated. In the same run the second gave 0.00023 %,
+0.00008 % and 0.0156 % on the extracted netlist, and signed off with SIGNOFF PASS. At
+typical the eight DC inputs convert to codes 30, 381, 385, 472, 638, 642, 837 and 993,
+against 32, 382, 386, 473, 638, 642, 836 and 992 for an ideal converter. The model's own
+typical figures, from `make model_record` with the parameters of that run, are an SFDR of
+71.05 dB, a worst DNL of 0.27 LSB and a worst INL of 0.41 LSB. The OTA's worse phase margin
+is that of the cycle-1 loop (both capacitors in feedback) at every corner. Active power at
+typical includes 4.0 uW from the references, and at fast_hot it was 249.2 uW, where the
 specification sets no limit.
 
 The crossings of the specification's ranges and the plan review's runs outside sign-off
 (`make crossings`, `make review`) were made on the schematic before the core was drawn. Every
-crossing figure was met (`doc/crossings.rst`). Of the review runs only R5, with the supplies
-apart, missed its row (`doc/design_review.rst`). Its two runs were made again on the core
-extracted once PD went through the level shifter, and met it (below).
+crossing figure was met (`doc/crossings.rst`). They have not been run again on the extracted
+core (`signoff/pending`). Of the review runs only R5, with the supplies apart, missed its row
+(`doc/design_review.rst`). Its two runs were made again on the core extracted once PD went
+through the level shifter, and met it (below).
 
 ## Sign-off time
 
-`signoff run` starts the benches in the order of the locked rows, so the 33 runs of
-`bitblock_dc` (nominal and 10 mismatch samples at each corner) go before `adc_dc` and
-`wakeup`. The last whole `make check` took 51 minutes on 8 cores, which misses the
-specification's 30-minute aim by 21 minutes. The 33 `bitblock_dc` runs took about 3 minutes
-each and went first, so `adc_dc` (about 13 minutes a corner) started 17 minutes into the run.
-The `model` bench converts the eight inputs once more on transistors in its own `adc_dc` run,
-so at about 17 minutes a corner it started 25 minutes in and ended at 43 minutes. The four
-planted faults then took 6.6 minutes, most of it the three `bitblock_dc` runs of the capacitor
-fault. The run before the model was added took 31.5 minutes, against 57 minutes before the
-changes below.
+`signoff run` starts the benches in the order of the locked rows, longest first: the three
+`adc_dc` runs, the three `wakeup` runs, the 33 `bitblock_dc` runs (nominal and 10 mismatch
+samples at each corner), and the short benches last. The last whole `.ci/run`, on a clean
+clone of commit 9cc1b3a with an empty HOME, took 96 minutes and 595 CPU-minutes on
+8 cores, which misses the specification's 30-minute aim (`signoff/pending`). Each `adc_dc`
+run starts three ngspice processes, so for the first 33 minutes 14 processes shared the
+8 cores beside `signoff/bitblock.toml`. `adc_dc` took 32 to 33 minutes a corner and `wakeup`
+17 to 19. The `bitblock_dc` runs took 13 to 16 minutes while they shared the machine with
+`adc_dc`, and about 8 minutes after. The planted faults took 14 minutes after the rest.
 
-Each change below was checked at every corner on the extracted core, in plain ngspice on the
-decks that signoff wrote or in `signoff sim`, on a machine shared with four to nine other
-runs:
+In this change the `model` bench was dropped, so the eight inputs are converted on
+transistors once a corner. `adc_dc` converts them in two decks of four inputs side by side,
+while the model's block simulations run on a third process and finish first. The design changes
+of the same change cost little time. Three `bitblock_dc` runs at typical, started together
+on one machine, took 563 s before them, 590 s with the taller Miller capacitors and 633 s
+with the sequencer line latches as well (Design failures). The whole run is long because its
+CPU time does not fit in 30 minutes on 8 cores, and because the machine was oversubscribed
+while `adc_dc` ran.
+
+Each change below was checked at every corner on the extracted core in `signoff sim`, on a
+machine shared with other runs:
+
+| Bench | Change | Result | Run time a corner |
+|---|---|---|---|
+| adc_dc | the eight inputs in two decks of four side by side, the model's block simulations beside them, and the `model` bench dropped | at typical the same eight codes (32, 381, 385, 473, 638, 642, 836, 991) and worst error (0.715 LSB) as the single deck, and at slow_cold and fast_hot the same worst error (0.715 LSB) as the last whole check | 19.2 to 6.7 minutes at typical, 16 CPU-minutes |
+| wakeup | the first conversion compared with the second instead of the third, active power over the second, 28 us instead of 38 us | with the old deck the three conversions gave code 836 at every corner, and the second and third 157.552 and 157.550 uW at typical, 101.655 and 101.653 uW at slow_cold, 249.680 and 249.677 uW at fast_hot | 10 us less to simulate, 6.2 minutes before |
+| bitblock_settle | step limit 2 ns to 10 ns | settling error 0.000302 to 0.000168 % at typical, 0.000570 to 0.000604 % at slow_cold, 0.01515 to 0.01505 % at fast_hot | 12.8 to 10.6, 13.4 to 10.3 and 13.3 to 10.2 minutes |
+
+The earlier changes, from before this one, were checked the same way:
 
 | Bench | Change | Result | Run time a corner |
 |---|---|---|---|
@@ -118,14 +136,12 @@ typical). At 1e-3 `bitblock_dc` moved the slope error by up to 0.0023 points, so
 A bit block driven by PWL switch lines in place of the clock generator was also tried for
 `bitblock_dc`, with the bias, ladder and comparators of the core, the decode of
 `doc/core.rst` and the clock generator's edge times (`scripts/switch_lines.tcl`). It ran in
-1.5 minutes, but the slope error went from 0.0337 % to 0.060 % at fast_hot, and 0.0596 %
-with the clock generator's fast_hot edge times or 0.063 % behind 300 Ohm instead of 1 kOhm.
-The slope follows the shape of the line edges, not only their times (for pair B those of
-`b_tv` and `b_tv_b`, which end its sample), and only the recorded waveforms of the clock
-generator gave its slope again, in as long a run (Design failures, "Switch lines from PWL
-sources moved the residue slope"). So the converter's slope rows keep the transistor clock
-generator. The drawn core's own settling bench uses those lines, since there the settling
-error is the same as inside the core (below).
+about half the time, but the slope follows the shape of the line edges and not only their
+times (for pair B those of `b_tv` and `b_tv_b`, which end its sample), and only the
+recorded waveforms of the clock generator gave its slope again, in as long a run (Design
+failures, "Switch lines from PWL sources moved the residue slope"). So the converter's
+slope rows keep the transistor clock generator. The drawn core's own settling bench uses
+those lines, since there the settling error is the same as inside the core.
 
 ## Using the macro
 
@@ -146,14 +162,13 @@ on AVDD (Analog core, section PD level shifter), so no PMOS there keeps gate dri
 power-down whichever supply is higher. With AVDD at 1.32 V and DVDD at 1.08 V the AVDD current
 in power-down was 0.179 uA at ff and 70 C, and 0.146 uA with the two swapped, against 1 uA
 (`pd_current` in the R5 runs of `make review`, core extracted). The DVDD current, which no row
-limits, was 0.756 uA and 1.024 uA in those runs. At fast_hot with the shifter the same bench
-gave 0.179 uA of AVDD and 1.024 uA of DVDD (`signoff sim`, core extracted), where the table
-above still holds the 0.152 uA of AVDD from before the shifter. The difference is mostly the
-gate leakage of the PD pull-downs, which now comes from AVDD through the shifter. Conversion
+limits, was 0.756 uA and 1.024 uA in those runs. At fast_hot the table's 0.179 uA of AVDD is
+higher than the 0.152 uA from before the shifter, mostly the gate leakage of the PD
+pull-downs, which now comes from AVDD through the shifter. Conversion
 with the supplies apart has not been run.
 
 No phase stores the OTA offset, so it appears at the input. In the typical `bitblock_dc`
-mismatch run of the last `make check` the residue at zero input spread over 1.82 mV (one
+mismatch run of the last `make check` the residue at zero input spread over 1.55 mV (one
 sigma, 10 seeds).
 
 ## Running
@@ -177,4 +192,4 @@ command, which judges every row against the specification. The last line of
 | `make lines` | the switch lines of the bit block's own settling bench, from `scripts/switch_lines.tcl` |
 | `make crossings`, `make review` | benches outside sign-off at the crossings of the ranges and for the plan review |
 
-A whole `make check` took 51 minutes on 8 cores, and an `adc_dc` run about 13 minutes.
+The last whole `make check` took 96 minutes on 8 cores, and an `adc_dc` run 32 to 33 minutes in it.
