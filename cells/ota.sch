@@ -22,7 +22,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -840 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 -340 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1250 -840 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1250 -340 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -960 0 0 {name=MCUT l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -960 0 0 {name=MCUT l=0.13u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -340 0 0 {name=MT l=2u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 -500 0 0 {name=M1P l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 -500 0 1 {name=M1N l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -85,7 +85,8 @@ T {Folded-cascode and common-source OTA with SC CMFB} -1600 -1160 0 0 0.3 0.3 {}
 T {NMOS bulks are on vss and PMOS bulks on avdd, not drawn} -1600 -1110 0 0 0.2 0.2 {}
 T {PD from the level
 shifter, buffered} -1555 -800 0 0 0.2 0.2 {}
-T {short-channel cut for every branch} -990 -978 0 0 0.2 0.2 {}
+T {short-channel cut for every branch,
+wide enough to drop no more than the bias cell's cut} -990 -978 0 0 0.2 0.2 {}
 T {2 uA} -840 -835 0 0 0.2 0.2 {}
 T {sets the sink drain voltage} -915 -430 0 0 0.2 0.2 {}
 T {sets the fold

@@ -308,7 +308,7 @@ proc height {units} {
 
 # Device lists
 
-set cut {pmos 3 0.13 1 avdd_on pdh avdd}
+set cut {pmos 9 0.13 1 avdd_on pdh avdd}
 set tail_p {pmos 3.6 1 1 fold_p vbp avdd_on}
 set tail_n {pmos 3.6 1 1 fold_n vbp avdd_on}
 set cm_p {pmos 3.6 1 3 fold_p cmctl avdd_on}
