@@ -7,9 +7,9 @@ CELLS := bias ota bitblock comparator ladder clockgen level_shifter
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/demica.toml
 
-.PHONY: all netlists cosim layout plots datasheet model_record lines convert check test signoff pending crossings review clean
+.PHONY: all netlists cosim layout extracted plots datasheet model_record lines convert check test signoff pending crossings review clean
 
-all: netlists cosim layout convert
+all: netlists cosim layout extracted convert
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,14 @@ build/layout/bitblock.gds: layout/core.tcl layout/ota.tcl layout/bitblock.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) >core.log 2>&1 </dev/null
 	@test -s $@ -a -s $(@D)/ota.gds || { echo "Magic wrote no layout"; tail -20 $(@D)/core.log; exit 1; }
 
+# The drawn cells as signoff extracts them, with parallel fingers merged into one device each,
+# which is the netlist that signoff/demica.toml simulates
+extracted: build/merged/ota.spice build/merged/bitblock.spice
+
+build/merged/%.spice: build/layout/bitblock.gds scripts/merge_fingers.tcl
+	signoff extract -D ota_extracted= -D bitblock_extracted= signoff/bitblock.toml $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
+
 # Layout pictures for the documents, committed with this target
 plots: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ota.gds doc/ota_layout.png 500
@@ -47,7 +55,7 @@ RESIDUE_SLOPE := 2.00151
 RESIDUE_OFFSET := -0.000149487
 THRESHOLD_HI := 0.06545
 THRESHOLD_LO := -0.06545
-datasheet: netlists cosim layout plots
+datasheet: netlists cosim layout extracted plots
 	signoff sim $(CONFIG) ota_ac --corner typical -j 1 --samples 0 --out $(PLOTS)/ota_ac
 	gnuplot -c scripts/plot_ota_loop.gp $(PLOTS)/ota_ac/spec/ota_ac/typical/ota_loop.txt doc/ota_loop.png
 	signoff sim $(CONFIG) wakeup --corner typical -j 1 --samples 0 --out $(PLOTS)/wakeup
@@ -89,34 +97,36 @@ build/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # The eight inputs at typical, transistor and model codes side by side
-convert: netlists cosim layout
+convert: netlists cosim layout extracted
 	signoff sim $(CONFIG) adc_dc --corner typical --out build/convert
 	@cat build/convert/spec/adc_dc/typical/codes_side_by_side.txt
 
 test: netlists
 	tclsh tests/run.tcl
 
-signoff: netlists cosim layout
+signoff: netlists cosim layout extracted
 	signoff run $(CONFIG)
 	signoff run signoff/bitblock.toml
 
 # Benches outside sign-off, four ngspice runs at a time unless CROSSINGS_SLOTS is set, results under
 # build/crossings and build/review.
 # Run one of the two targets at a time, since each keeps its own count of runs.
-crossings: netlists cosim layout
+crossings: netlists cosim layout extracted
 	tclsh scripts/crossings.tcl crossings
 
-review: netlists cosim layout
-	tclsh scripts/crossings.tcl review
+# REVIEW_JOBS names single review jobs, such as adc_dc_avdd_high, in place of the whole set.
+review: netlists cosim layout extracted
+	tclsh scripts/crossings.tcl $(if $(REVIEW_JOBS),$(REVIEW_JOBS),review)
 
 pending:
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
 # The drawn core's run is short, so it shares the machine with the long one and prints after it.
-check: netlists cosim layout test
+# The long one takes all eight cores, since it has them to itself once the short one is done.
+check: netlists cosim layout extracted test
 	signoff run signoff/bitblock.toml -j 1 >build/bitblock.signoff.log 2>&1 & block=$$!; \
-	signoff run $(CONFIG) -j 7; status=$$?; \
+	signoff run $(CONFIG) -j 8; status=$$?; \
 	wait $$block; block_status=$$?; cat build/bitblock.signoff.log; \
 	$(MAKE) --no-print-directory pending; \
 	test $$status = 0 -a $$block_status = 0
