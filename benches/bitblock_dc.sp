@@ -1,7 +1,8 @@
 DEMICA bit block residue slope and offset at one corner
 * The bit block runs inside the analog core with the sequencer lines from the bench and both
-* sub-DACs at mid. Each measurement samples one input and runs cycle 1, then cycle 2 on pair B
-* and, for the last two, cycle 3 on pair A, each over a +/-0.4 V residue.
+* sub-DACs at mid. Each measurement samples one input for one period, as the converter's first
+* conversion does, and runs cycle 1, then cycle 2 on pair B and, for the last two, cycle 3 on
+* pair A, each over a +/-0.4 V residue.
 
 .include "$ROOT/spice/adc_analog.spice"
 
@@ -21,29 +22,29 @@ rpd pd_src pd 100
 
 * sequencer lines as the sequencer registers them, 2 ns after each rising edge
 vrun run 0 pwl(0 0 {t0+6*tclk+2n} 0 {t0+6*tclk+3n} {dvdd})
-vsmp smp 0 pwl(0 0 {t0+6*tclk+2n} 0 {t0+6*tclk+3n} {dvdd} {t0+8*tclk+2n} {dvdd} {t0+8*tclk+3n} 0
-+ {t0+10*tclk+2n} 0 {t0+10*tclk+3n} {dvdd} {t0+12*tclk+2n} {dvdd} {t0+12*tclk+3n} 0
-+ {t0+14*tclk+2n} 0 {t0+14*tclk+3n} {dvdd} {t0+16*tclk+2n} {dvdd} {t0+16*tclk+3n} 0
-+ {t0+19*tclk+2n} 0 {t0+19*tclk+3n} {dvdd} {t0+21*tclk+2n} {dvdd} {t0+21*tclk+3n} 0)
-vxfer xfer 0 pwl(0 0 {t0+8*tclk+2n} 0 {t0+8*tclk+3n} {dvdd} {t0+9*tclk+2n} {dvdd} {t0+9*tclk+3n} 0
-+ {t0+12*tclk+2n} 0 {t0+12*tclk+3n} {dvdd} {t0+13*tclk+2n} {dvdd} {t0+13*tclk+3n} 0
-+ {t0+16*tclk+2n} 0 {t0+16*tclk+3n} {dvdd} {t0+17*tclk+2n} {dvdd} {t0+17*tclk+3n} 0
-+ {t0+21*tclk+2n} 0 {t0+21*tclk+3n} {dvdd} {t0+22*tclk+2n} {dvdd} {t0+22*tclk+3n} 0)
-vsela sel_a 0 pwl(0 0 {t0+8*tclk+2n} 0 {t0+8*tclk+3n} {dvdd} {t0+9*tclk+2n} {dvdd} {t0+9*tclk+3n} 0
-+ {t0+12*tclk+2n} 0 {t0+12*tclk+3n} {dvdd} {t0+13*tclk+2n} {dvdd} {t0+13*tclk+3n} 0
-+ {t0+16*tclk+2n} 0 {t0+16*tclk+3n} {dvdd} {t0+17*tclk+2n} {dvdd} {t0+17*tclk+3n} 0
-+ {t0+18*tclk+2n} 0 {t0+18*tclk+3n} {dvdd} {t0+19*tclk+2n} {dvdd} {t0+19*tclk+3n} 0
-+ {t0+21*tclk+2n} 0 {t0+21*tclk+3n} {dvdd} {t0+22*tclk+2n} {dvdd} {t0+22*tclk+3n} 0
-+ {t0+23*tclk+2n} 0 {t0+23*tclk+3n} {dvdd} {t0+24*tclk+2n} {dvdd} {t0+24*tclk+3n} 0)
+vsmp smp 0 pwl(0 0 {t0+6*tclk+2n} 0 {t0+6*tclk+3n} {dvdd} {t0+7*tclk+2n} {dvdd} {t0+7*tclk+3n} 0
++ {t0+9*tclk+2n} 0 {t0+9*tclk+3n} {dvdd} {t0+10*tclk+2n} {dvdd} {t0+10*tclk+3n} 0 {t0+12*tclk+2n} 0
++ {t0+12*tclk+3n} {dvdd} {t0+13*tclk+2n} {dvdd} {t0+13*tclk+3n} 0 {t0+16*tclk+2n} 0 {t0+16*tclk+3n}
++ {dvdd} {t0+17*tclk+2n} {dvdd} {t0+17*tclk+3n} 0)
+vxfer xfer 0 pwl(0 0 {t0+7*tclk+2n} 0 {t0+7*tclk+3n} {dvdd} {t0+8*tclk+2n} {dvdd} {t0+8*tclk+3n} 0
++ {t0+10*tclk+2n} 0 {t0+10*tclk+3n} {dvdd} {t0+11*tclk+2n} {dvdd} {t0+11*tclk+3n} 0 {t0+13*tclk+2n}
++ 0 {t0+13*tclk+3n} {dvdd} {t0+14*tclk+2n} {dvdd} {t0+14*tclk+3n} 0 {t0+17*tclk+2n} 0
++ {t0+17*tclk+3n} {dvdd} {t0+18*tclk+2n} {dvdd} {t0+18*tclk+3n} 0)
+vsela sel_a 0 pwl(0 0 {t0+7*tclk+2n} 0 {t0+7*tclk+3n} {dvdd} {t0+8*tclk+2n} {dvdd} {t0+8*tclk+3n} 0
++ {t0+10*tclk+2n} 0 {t0+10*tclk+3n} {dvdd} {t0+11*tclk+2n} {dvdd} {t0+11*tclk+3n} 0 {t0+13*tclk+2n}
++ 0 {t0+13*tclk+3n} {dvdd} {t0+14*tclk+2n} {dvdd} {t0+14*tclk+3n} 0 {t0+15*tclk+2n} 0
++ {t0+15*tclk+3n} {dvdd} {t0+16*tclk+2n} {dvdd} {t0+16*tclk+3n} 0 {t0+17*tclk+2n} 0 {t0+17*tclk+3n}
++ {dvdd} {t0+18*tclk+2n} {dvdd} {t0+18*tclk+3n} 0 {t0+19*tclk+2n} 0 {t0+19*tclk+3n} {dvdd}
++ {t0+20*tclk+2n} {dvdd} {t0+20*tclk+3n} 0)
 vup dac_up 0 0
 vdn dac_dn 0 0
 
 * inputs +0.2, -0.2, +0.1 and -0.1 V differential, 1 kOhm a side, each changed early in a
 * cycle 2, while pair A is not tracking
-vinp vinp_src 0 pwl(0 {0.6+0.1} {t0+9*tclk+50n} {0.6+0.1} {t0+9*tclk+60n} {0.6-0.1} {t0+13*tclk+50n}
-+ {0.6-0.1} {t0+13*tclk+60n} {0.6+0.05} {t0+17*tclk+50n} {0.6+0.05} {t0+17*tclk+60n} {0.6-0.05})
-vinn vinn_src 0 pwl(0 {0.6-0.1} {t0+9*tclk+50n} {0.6-0.1} {t0+9*tclk+60n} {0.6+0.1} {t0+13*tclk+50n}
-+ {0.6+0.1} {t0+13*tclk+60n} {0.6-0.05} {t0+17*tclk+50n} {0.6-0.05} {t0+17*tclk+60n} {0.6+0.05})
+vinp vinp_src 0 pwl(0 {0.6+0.1} {t0+8*tclk+50n} {0.6+0.1} {t0+8*tclk+60n} {0.6-0.1} {t0+11*tclk+50n}
++ {0.6-0.1} {t0+11*tclk+60n} {0.6+0.05} {t0+14*tclk+50n} {0.6+0.05} {t0+14*tclk+60n} {0.6-0.05})
+vinn vinn_src 0 pwl(0 {0.6-0.1} {t0+8*tclk+50n} {0.6-0.1} {t0+8*tclk+60n} {0.6+0.1} {t0+11*tclk+50n}
++ {0.6+0.1} {t0+11*tclk+60n} {0.6-0.05} {t0+14*tclk+50n} {0.6-0.05} {t0+14*tclk+60n} {0.6+0.05})
 rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
@@ -54,25 +55,30 @@ ccmplo cmp_lo 0 5f
 .save v(xcore.outp) v(xcore.outn)
 
 .control
+* A relative tolerance of 2e-4 takes a fifth fewer time points than 1e-4 and moved the slope
+* error by less than 0.001 points at each corner, where 1e-3 moved it by 0.0023. KLU is not
+* used, since it found the matrix singular at the OTA's nulling resistor and stopped some runs
+* with a time step too small (Design failures).
+option reltol=2e-4
 let tc = 833.333n
-let tstop = 100n + 23*tc + tc/2 + 10n
-tran 0.5n $&tstop 0 10n
+let tstop = 100n + 19*tc + tc/2 + 10n
+tran 0.5n $&tstop 0 20n
 let residue = v(xcore.outp) - v(xcore.outn)
 
 * residue 2 ns before the falling edge that ends a cycle, in the periods of the schedule
-foreach k 8 9 12 13 17 18 22 23
+foreach k 7 8 10 11 14 15 18 19
   let t = 100n + $k*tc + tc/2 - 2n
   meas tran o_$k find residue at=$&t
 end
 
-let o1_0 = o_8
-let o2_0 = o_9
-let o1_1 = o_12
-let o2_1 = o_13
-let o2_2 = o_17
-let o3_2 = o_18
-let o2_3 = o_22
-let o3_3 = o_23
+let o1_0 = o_7
+let o2_0 = o_8
+let o1_1 = o_10
+let o2_1 = o_11
+let o2_2 = o_14
+let o3_2 = o_15
+let o2_3 = o_18
+let o3_3 = o_19
 
 let slope_b = (o2_0 - o2_1)/(o1_0 - o1_1)
 let slope_a = (o3_2 - o3_3)/(o2_2 - o2_3)

@@ -1,7 +1,8 @@
 DEMICA power-down currents at one corner
 * PD is held high with the supplies, references, input and clock all present. Currents are
 * averaged over the last 2 us of a transient, since a failed operating point would leave the
-* latches undefined. Every device's drain current at the end goes to branches.txt for the post script.
+* latches undefined. The AVDD current is steady from the first microsecond at every corner.
+* Every device's drain current at the end goes to branches.txt for the post script.
 
 .include "$ROOT/spice/adc_analog.spice"
 .include "$ROOT/spice/demica.spice"
@@ -33,14 +34,14 @@ xdut avdd dvdd 0 vinp vinn vrefp vrefn vcm clk pd
 .save i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vcm) i(vinp) i(vinn)
 
 .control
-tran 1n 10u 0 10n
-meas tran iavdd avg i(vavdd) from=8u to=10u
-meas tran idvdd avg i(vdvdd) from=8u to=10u
-meas tran ivrefp avg i(vrefp) from=8u to=10u
-meas tran ivrefn avg i(vrefn) from=8u to=10u
-meas tran ivcm avg i(vcm) from=8u to=10u
-meas tran ivinp avg i(vinp) from=8u to=10u
-meas tran ivinn avg i(vinn) from=8u to=10u
+tran 1n 4u 0 10n
+meas tran iavdd avg i(vavdd) from=2u to=4u
+meas tran idvdd avg i(vdvdd) from=2u to=4u
+meas tran ivrefp avg i(vrefp) from=2u to=4u
+meas tran ivrefn avg i(vrefn) from=2u to=4u
+meas tran ivcm avg i(vcm) from=2u to=4u
+meas tran ivinp avg i(vinp) from=2u to=4u
+meas tran ivinn avg i(vinn) from=2u to=4u
 
 * a source delivering current shows a negative branch current
 let avdd_ua = -1e6*iavdd

@@ -145,15 +145,15 @@ proc crossings::virtual_ground_edits {} {
 * virtual-ground error at +/-0.4 V residue, pair B in cycle 2 and pair A in cycle 3, and at
 * zero residue halfway between, on the line through them
 let vground = v(xcore.xbit.ota_inp) - v(xcore.xbit.ota_inn)
-foreach k 9 13 18 23
+foreach k 8 11 15 19
   let t = 100n + $k*tc + tc/2 - 2n
   meas tran vg_$k find vground at=$&t
 end
-let vg_b_plus = 1e6*vg_9
-let vg_b_minus = 1e6*vg_13
+let vg_b_plus = 1e6*vg_8
+let vg_b_minus = 1e6*vg_11
 let vg_b_zero = (vg_b_plus + vg_b_minus)/2
-let vg_a_plus = 1e6*vg_18
-let vg_a_minus = 1e6*vg_23
+let vg_a_plus = 1e6*vg_15
+let vg_a_minus = 1e6*vg_19
 let vg_a_zero = (vg_a_plus + vg_a_minus)/2
 let vg_b_plus_delta = vg_b_plus - vg_b_zero
 let vg_b_minus_delta = vg_b_minus - vg_b_zero
@@ -163,8 +163,8 @@ let residue_b_plus = 1000*o2_0
 let residue_b_minus = 1000*o2_1
 let residue_a_plus = 1000*o3_2
 let residue_a_minus = 1000*o3_3
-let gain_b = 20*log10(abs((o2_0 - o2_1)/(vg_9 - vg_13)))
-let gain_a = 20*log10(abs((o3_2 - o3_3)/(vg_18 - vg_23)))
+let gain_b = 20*log10(abs((o2_0 - o2_1)/(vg_8 - vg_11)))
+let gain_a = 20*log10(abs((o3_2 - o3_3)/(vg_15 - vg_19)))
 echo "residue_pair_b_plus_mv = $&residue_b_plus"
 echo "residue_pair_b_minus_mv = $&residue_b_minus"
 echo "residue_pair_a_plus_mv = $&residue_a_plus"
@@ -566,13 +566,16 @@ proc crossings::main {argv} {
 
     set reuse 0
     set sets {}
+    set picked {}
     foreach word $argv {
         if {$word eq "--reuse"} {
             set reuse 1
         } elseif {$word in {crossings review}} {
             lappend sets $word
+        } elseif {[dict exists $jobs $word]} {
+            lappend picked $word
         } else {
-            puts stderr "usage: tclsh scripts/crossings.tcl ?--reuse? crossings|review ..."
+            puts stderr "usage: tclsh scripts/crossings.tcl ?--reuse? crossings|review|JOB ..."
             exit 2
         }
     }
@@ -580,7 +583,7 @@ proc crossings::main {argv} {
     # a job's source runs too, whichever set it belongs to
     set names {}
     foreach name $order {
-        if {[dict get $jobs $name set] in $sets} {
+        if {[dict get $jobs $name set] in $sets || $name in $picked} {
             set job [dict get $jobs $name]
             if {[dict get $job kind] eq "deck" && [dict get $job source] ni $names} {
                 lappend names [dict get $job source]
@@ -615,6 +618,18 @@ proc crossings::main {argv} {
             }
         }
         incr wrong [report $members $status $set]
+    }
+    # jobs named on their own are reported under their set, alone
+    foreach set {crossings review} {
+        set members {}
+        foreach name $picked {
+            if {$set ni $sets && [dict get $jobs $name set] eq $set} {
+                lappend members $name
+            }
+        }
+        if {[llength $members]} {
+            incr wrong [report $members $status $set]
+        }
     }
     # a figure that is not met fails the target as well as a run that failed
     exit [expr {$wrong > 0}]
