@@ -384,9 +384,15 @@ proc converter::main {} {
     print line_delay_ns [dict get $lines line_delay_ns]
     print output_common_mode_mv [dict get $block output_common_mode_mv]
 
-    # The model on the same eight inputs
+    # The model on the same eight inputs. The one held to the transistors has no sample noise,
+    # as the transient has none, since one noise draw near a code edge moves the endpoint line.
+    # The same comparison with the kT/C of the sample (seed 1) is printed beside it.
+    set quiet $parameters
+    dict set quiet sample_noise_rms 0
     set model_codes [file join $work model_codes.txt]
-    convert $parameters $model_codes
+    convert $quiet $model_codes
+    set noisy_codes [file join $work model_noise_codes.txt]
+    convert $parameters $noisy_codes
 
     # Tone near fs/10. Cycle 1 and every gain-2 cycle carry the OTA's output noise and the
     # kT/C of the pair that samples their output, all estimates from .noise.
@@ -409,30 +415,35 @@ proc converter::main {} {
     }
     if {[catch {
         set model_inputs [endpoint::read_codes $model_codes]
+        set noisy_inputs [endpoint::read_codes $noisy_codes]
         foreach job $conversions {
             lappend transistor_inputs {*}[endpoint::read_codes [file join [dict get $job folder] codes.txt]]
         }
         set model_result [endpoint::analyse $model_inputs]
         set transistor_result [endpoint::analyse $transistor_inputs]
         set agreement [endpoint::agreement $model_inputs $transistor_inputs]
+        set noisy_agreement [endpoint::agreement $noisy_inputs $transistor_inputs]
     } message]} {
         fail $message
     }
-    if {[llength $model_inputs] != [llength $inputs] || [llength $transistor_inputs] != [llength $inputs]} {
+    if {[llength $model_inputs] != [llength $inputs] || [llength $noisy_inputs] != [llength $inputs]
+            || [llength $transistor_inputs] != [llength $inputs]} {
         fail "expected [llength $inputs] codes from each run"
     }
 
-    set table [format "%-9s %7s %11s %6s\n" input ideal transistors model]
-    foreach model_input $model_inputs transistor_input $transistor_inputs vin $inputs \
-            transistor_error [dict get $transistor_result errors] index {1 2 3 4 5 6 7 8} {
-        if {[lindex $model_input 0] != $vin || [lindex $transistor_input 0] != $vin} {
-            fail "the two runs converted other inputs than $inputs"
+    set table [format "%-9s %7s %11s %6s %12s\n" input ideal transistors model "model_noise"]
+    foreach model_input $model_inputs noisy_input $noisy_inputs transistor_input $transistor_inputs \
+            vin $inputs transistor_error [dict get $transistor_result errors] index {1 2 3 4 5 6 7 8} {
+        if {[lindex $model_input 0] != $vin || [lindex $noisy_input 0] != $vin
+                || [lindex $transistor_input 0] != $vin} {
+            fail "the runs converted other inputs than $inputs"
         }
         print code_$index [lindex $transistor_input 1]
         print model_code_$index [lindex $model_input 1]
+        print model_noise_code_$index [lindex $noisy_input 1]
         print error_lsb_$index [endpoint::format_lsb $transistor_error]
-        append table [format "%-9s %7d %11d %6d\n" $vin [ideal_code $vin] \
-            [lindex $transistor_input 1] [lindex $model_input 1]]
+        append table [format "%-9s %7d %11d %6d %12d\n" $vin [ideal_code $vin] \
+            [lindex $transistor_input 1] [lindex $model_input 1] [lindex $noisy_input 1]]
     }
     write_file [file join $work codes_side_by_side.txt] $table
     print end_code_low [dict get $transistor_result end_code_low]
@@ -440,6 +451,7 @@ proc converter::main {} {
     print worst_error_lsb [endpoint::format_lsb [dict get $transistor_result worst]]
     print model_worst_error_lsb [endpoint::format_lsb [dict get $model_result worst]]
     print model_error_lsb [endpoint::format_lsb $agreement]
+    print model_noise_error_lsb [endpoint::format_lsb $noisy_agreement]
     print sndr_db [format %.2f [dict get $tone_result sndr_db]]
     print sfdr_db [format %.2f [dict get $tone_result sfdr_db]]
     print enob_bits [format %.3f [dict get $tone_result enob_bits]]
