@@ -2,7 +2,8 @@ DEMICA bit block settling at one corner
 * The cycle-1 step (idle to 0.4 V differential) and the largest gain-2 step (0.1015 V input,
 * decision +1, residue -0.197 V) are each compared with the same cycle run with its amplify
 * phase stretched by 5 us. The bit block runs inside the analog core, sequencer lines from the
-* bench, and each input is sampled for one period, as in the converter's first conversion.
+* bench, and samples for one period and then for two, as in the converter's first two
+* conversions after READY.
 
 .include "$ROOT/spice/adc_analog.spice"
 
@@ -28,8 +29,9 @@ vclk clk_src 0 pwl(0 0 {t0+0*tclk-1n} 0 {t0+0*tclk+1n} {dvdd} {t0+0*tclk+tclk/2-
 + {t0+9*tclk+ext1+1n} {dvdd} {t0+9*tclk+ext1+tclk/2-1n} {dvdd} {t0+9*tclk+ext1+tclk/2+1n} 0
 + {t0+10*tclk+ext1-1n} 0 {t0+10*tclk+ext1+1n} {dvdd} {t0+10*tclk+ext1+tclk/2-1n} {dvdd}
 + {t0+10*tclk+ext1+tclk/2+1n} 0 {t0+11*tclk+ext1-1n} 0 {t0+11*tclk+ext1+1n} {dvdd}
-+ {t0+11*tclk+ext1+ext2+tclk/2-1n} {dvdd} {t0+11*tclk+ext1+ext2+tclk/2+1n} 0 {t0+12*tclk+ext1+ext2-1n}
-+ 0)
++ {t0+11*tclk+ext1+tclk/2-1n} {dvdd} {t0+11*tclk+ext1+tclk/2+1n} 0 {t0+12*tclk+ext1-1n} 0
++ {t0+12*tclk+ext1+1n} {dvdd} {t0+12*tclk+ext1+ext2+tclk/2-1n} {dvdd} {t0+12*tclk+ext1+ext2+tclk/2+1n}
++ 0 {t0+13*tclk+ext1+ext2-1n} 0)
 rclk clk_src clk 100
 vpd pd_src 0 pwl(0 {dvdd} {t0+2*tclk-11n} {dvdd} {t0+2*tclk-9n} 0)
 rpd pd_src pd 100
@@ -37,19 +39,19 @@ rpd pd_src pd 100
 * sequencer lines as the sequencer registers them, 2 ns after each rising edge
 vrun run 0 pwl(0 0 {t0+6*tclk+2n} 0 {t0+6*tclk+3n} {dvdd})
 vsmp smp 0 pwl(0 0 {t0+6*tclk+2n} 0 {t0+6*tclk+3n} {dvdd} {t0+7*tclk+2n} {dvdd} {t0+7*tclk+3n} 0
-+ {t0+9*tclk+ext1+2n} 0 {t0+9*tclk+ext1+3n} {dvdd} {t0+10*tclk+ext1+2n} {dvdd} {t0+10*tclk+ext1+3n} 0
-+ {t0+12*tclk+ext1+ext2+2n} 0 {t0+12*tclk+ext1+ext2+3n} {dvdd} {t0+13*tclk+ext1+ext2+2n} {dvdd}
-+ {t0+13*tclk+ext1+ext2+3n} 0)
++ {t0+9*tclk+ext1+2n} 0 {t0+9*tclk+ext1+3n} {dvdd} {t0+11*tclk+ext1+2n} {dvdd} {t0+11*tclk+ext1+3n} 0
++ {t0+13*tclk+ext1+ext2+2n} 0 {t0+13*tclk+ext1+ext2+3n} {dvdd} {t0+14*tclk+ext1+ext2+2n} {dvdd}
++ {t0+14*tclk+ext1+ext2+3n} 0)
 vxfer xfer 0 pwl(0 0 {t0+7*tclk+2n} 0 {t0+7*tclk+3n} {dvdd} {t0+8*tclk+ext1+2n} {dvdd}
-+ {t0+8*tclk+ext1+3n} 0 {t0+10*tclk+ext1+2n} 0 {t0+10*tclk+ext1+3n} {dvdd} {t0+11*tclk+ext1+2n} {dvdd}
-+ {t0+11*tclk+ext1+3n} 0)
++ {t0+8*tclk+ext1+3n} 0 {t0+11*tclk+ext1+2n} 0 {t0+11*tclk+ext1+3n} {dvdd} {t0+12*tclk+ext1+2n} {dvdd}
++ {t0+12*tclk+ext1+3n} 0)
 vsela sel_a 0 pwl(0 0 {t0+7*tclk+2n} 0 {t0+7*tclk+3n} {dvdd} {t0+8*tclk+ext1+2n} {dvdd}
-+ {t0+8*tclk+ext1+3n} 0 {t0+10*tclk+ext1+2n} 0 {t0+10*tclk+ext1+3n} {dvdd} {t0+11*tclk+ext1+2n} {dvdd}
-+ {t0+11*tclk+ext1+3n} 0 {t0+12*tclk+ext1+ext2+2n} 0 {t0+12*tclk+ext1+ext2+3n} {dvdd}
-+ {t0+13*tclk+ext1+ext2+2n} {dvdd} {t0+13*tclk+ext1+ext2+3n} 0)
++ {t0+8*tclk+ext1+3n} 0 {t0+11*tclk+ext1+2n} 0 {t0+11*tclk+ext1+3n} {dvdd} {t0+12*tclk+ext1+2n} {dvdd}
++ {t0+12*tclk+ext1+3n} 0 {t0+13*tclk+ext1+ext2+2n} 0 {t0+13*tclk+ext1+ext2+3n} {dvdd}
++ {t0+14*tclk+ext1+ext2+2n} {dvdd} {t0+14*tclk+ext1+ext2+3n} 0)
 vup dac_up 0 pwl(0 0 {t0+8*tclk+ext1+2n} 0 {t0+8*tclk+ext1+3n} {dvdd} {t0+9*tclk+ext1+2n} {dvdd}
-+ {t0+9*tclk+ext1+3n} 0 {t0+11*tclk+ext1+2n} 0 {t0+11*tclk+ext1+3n} {dvdd} {t0+12*tclk+ext1+ext2+2n}
-+ {dvdd} {t0+12*tclk+ext1+ext2+3n} 0)
++ {t0+9*tclk+ext1+3n} 0 {t0+12*tclk+ext1+2n} 0 {t0+12*tclk+ext1+3n} {dvdd} {t0+13*tclk+ext1+ext2+2n}
++ {dvdd} {t0+13*tclk+ext1+ext2+3n} 0)
 vdn dac_dn 0 0
 
 * 0.4 V then 0.1015 V differential, 1 kOhm a side
@@ -71,15 +73,15 @@ foreach stretch 0 5u
   alterparam ext2 = $stretch
   reset
   let ext = $stretch
-  let tstop = 100n + 11*tc + tc/2 + 2*ext + 10n
+  let tstop = 100n + 12*tc + tc/2 + 2*ext + 10n
   tran 0.5n $&tstop 0 10n
   let residue = v(xcore.outp) - v(xcore.outn)
 
   * 2 ns before the falling edge that ends each amplify phase
   let tidle = 100n + 6*tc + tc/2 - 2n
   let tcycle1 = 100n + 7*tc + tc/2 + ext - 2n
-  let tgain1 = 100n + 10*tc + ext + tc/2 - 2n
-  let tgain2 = 100n + 11*tc + ext + tc/2 + ext - 2n
+  let tgain1 = 100n + 11*tc + ext + tc/2 - 2n
+  let tgain2 = 100n + 12*tc + ext + tc/2 + ext - 2n
   meas tran idle find residue at=$&tidle
   meas tran cycle1 find residue at=$&tcycle1
   meas tran gain1 find residue at=$&tgain1
