@@ -29,6 +29,13 @@ proc merge_device {lines name} {
     return [list [lrange $words 1 4] $parameters]
 }
 
+# junction areas in pF and perimeters in um, as {ad as pd ps}
+proc check_junctions {name parameters expected} {
+    foreach key {ad as pd ps} value $expected scale {1e-12 1e-12 1e-6 1e-6} tolerance {1e-18 1e-18 1e-12 1e-12} {
+        check_near [dict get $parameters $key] [expr {$value * $scale}] $tolerance "$name $key"
+    }
+}
+
 proc check_merge_fails {name pattern} {
     global merge_script merge_folder cases
     set target [file join $merge_folder $name.spice]
@@ -49,10 +56,7 @@ test merge_known_answer {
     lassign [merge_device $lines X0] terminals parameters
     check_equal $terminals {out inp tail vss} "X0 terminals"
     check_equal [dict get $parameters m] 3 "X0 m"
-    check_near [dict get $parameters ad] 0.4e-12 1e-18 "X0 ad"
-    check_near [dict get $parameters as] 0.586667e-12 1e-18 "X0 as"
-    check_near [dict get $parameters pd] 2.4e-6 1e-12 "X0 pd"
-    check_near [dict get $parameters ps] 3.92e-6 1e-12 "X0 ps"
+    check_junctions X0 $parameters {0.4 0.586667 2.4 3.92}
     check_equal [dict get $parameters w] 2u "X0 w"
     check_equal [dict get $parameters l] 1u "X0 l"
     lassign [merge_device $lines X5] terminals parameters
@@ -72,10 +76,7 @@ test merge_other_order {
     lassign [merge_device $lines X1] terminals parameters
     check_equal $terminals {tail inp out vss} "X1 terminals"
     check_equal [dict get $parameters m] 3 "X1 m"
-    check_near [dict get $parameters ad] 0.586667e-12 1e-18 "X1 ad"
-    check_near [dict get $parameters as] 0.4e-12 1e-18 "X1 as"
-    check_near [dict get $parameters pd] 3.92e-6 1e-12 "X1 pd"
-    check_near [dict get $parameters ps] 2.4e-6 1e-12 "X1 ps"
+    check_junctions X1 $parameters {0.586667 0.4 3.92 2.4}
 }
 
 test merge_continuation_fails {
