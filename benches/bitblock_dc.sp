@@ -55,14 +55,9 @@ ccmplo cmp_lo 0 5f
 .save v(xcore.outp) v(xcore.outn)
 
 .control
-* A relative tolerance of 2e-4 takes a fifth fewer time points than 1e-4 and moved the slope
-* error by less than 0.001 points at each corner, where 1e-3 moved it by 0.0023. KLU is not
-* used, since it found the matrix singular at the OTA's nulling resistor and stopped some runs
-* with a time step too small (Design failures).
-option reltol=2e-4
 let tc = 833.333n
 let tstop = 100n + 19*tc + tc/2 + 10n
-tran 0.5n $&tstop 0 20n
+tran 0.5n $&tstop 0 10n
 let residue = v(xcore.outp) - v(xcore.outn)
 
 * residue 2 ns before the falling edge that ends a cycle, in the periods of the schedule
