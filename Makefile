@@ -51,10 +51,10 @@ lines:
 # residue transfer takes pair B's parameters and the thresholds as the adc_dc bench printed
 # them at typical in the last make check (core extracted).
 PLOTS := build/plots
-RESIDUE_SLOPE := 2.00151
-RESIDUE_OFFSET := -0.000149487
-THRESHOLD_HI := 0.06545
-THRESHOLD_LO := -0.06545
+RESIDUE_SLOPE := 2.00075
+RESIDUE_OFFSET := 0.000247917
+THRESHOLD_HI := 0.10255
+THRESHOLD_LO := -0.10255
 datasheet: netlists cosim layout extracted plots
 	signoff sim $(CONFIG) ota_ac --corner typical -j 1 --samples 0 --out $(PLOTS)/ota_ac
 	gnuplot -c scripts/plot_ota_loop.gp $(PLOTS)/ota_ac/spec/ota_ac/typical/ota_loop.txt doc/ota_loop.png
@@ -69,10 +69,10 @@ datasheet: netlists cosim layout extracted plots
 # gain-2 cycle carry the OTA's noise and the kT/C of the pair that samples their output.
 MODEL_RECORD := build/model_record
 IDEAL_MODEL := +sample_noise_rms=0 +residue_noise_rms=0
-TYPICAL_MODEL := +gain1=0.999966 +offset1=-4.19e-05 +slope_a=1.99786 +offset_a=0.000125347 \
-	+slope_b=2.00151 +offset_b=-0.000149487 +dac_up_a=0.398592 +dac_down_a=0.398582 \
-	+dac_up_b=0.39964 +dac_down_b=0.399637 +threshold_hi=0.06545 +threshold_lo=-0.06545 \
-	+sample_noise_rms=72.684e-6 +cycle1_noise_rms=169.367e-6 +residue_noise_rms=193.947e-6
+TYPICAL_MODEL := +gain1=1.00002 +offset1=-2.285e-05 +slope_a=1.99737 +offset_a=0.000224531 \
+	+slope_b=2.00075 +offset_b=0.000247917 +dac_up_a=0.398551 +dac_down_a=0.398539 \
+	+dac_up_b=0.399676 +dac_down_b=0.399675 +threshold_hi=0.10255 +threshold_lo=-0.10255 \
+	+sample_noise_rms=72.6844e-6 +cycle1_noise_rms=172.643e-6 +residue_noise_rms=197.353e-6
 
 # The histogram's sine is 0.5 dB over full scale so that it reaches both end codes.
 HISTOGRAM := +points=262144 +cycles=409 +amplitude_dbfs=0.5

@@ -48,6 +48,47 @@ comparator sees the OTA outputs on (inp, inn) and the taps on
 (refp, refn) = (tap_hi, tap_lo), so it decides at +Vref/4. The lower one
 has its signal inputs swapped and decides at -Vref/4.
 
+OTA common mode
+---------------
+
+The OTA is a folded cascode with a Miller second stage. Its switched-capacitor
+common-mode feedback holds the outputs at VCM. While ``ph1`` is high the
+store capacitors ``XCSP`` and ``XCSN`` take VCM on their top plates and
+``vcmref`` on their bottom plates, and while ``ph2`` is high they sit beside
+the sense capacitors ``XCFP`` and ``XCFN``, between each output and
+``vcmfb``. In the steady state the mean of the outputs is then VCM plus
+the difference between ``vcmfb`` and ``vcmref``. ``vcmfb`` drives the control
+NMOS ``XMCI``, whose current the diode ``XMCD`` mirrors three times into
+``XMCP`` and ``XMCN`` at the fold nodes, beside the fixed sources ``XMTP``
+and ``XMTN`` on ``vbp``. ``vcmref`` is the gate of the diode ``XMRN``, fed
+from ``XMRP`` on ``vbp``, and is sized so that ``XMCI`` at ``vcmref`` carries
+what the fold nodes need when every PMOS on ``vbp`` carries its design
+current. The outputs then sit at VCM to within the mismatch between the
+two branches.
+
+Every PMOS source of the OTA hangs from ``avdd_on``, behind the
+power-down cut ``XMCUT``, while ``vbp`` comes from the bias cell, whose own
+cut is sized for its own current. Any drop across the OTA's cut beyond
+the bias cell's therefore takes gate drive from every ``vbp`` device of
+the OTA. ``XMRP`` and ``XMTP`` lose current, the fold nodes need more from
+``XMCP``, and ``vcmfb`` must rise above ``vcmref`` to give it. In the
+schematic this moves the output common mode by about 4 mV for each mV of
+extra drop. ``XMCUT`` is 36 um wide, so that at 134 uA it drops no more
+than the bias cell's cut. The outputs sit at the common modes below at the
+residue instants, as ``adc_dc``'s bit block deck printed them, and the
+comparator thresholds there follow.
+
+========================= ============ ============ ============
+Figure                    typical      slow_cold    fast_hot
+========================= ============ ============ ============
+Output common mode        596.2 mV     588.4 mV     609.7 mV
+Thresholds                +/-102.55 mV +/-112.45 mV +/-92.25 mV
+========================= ============ ============ ============
+
+These are from ``adc_dc`` in the README's last whole check. The comparator
+threshold still follows its input common mode, which the comparator's own
+row will judge once it is drawn.
+
 PD level shifter
 ----------------
 

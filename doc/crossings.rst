@@ -5,15 +5,11 @@ The three named corners of the specification tie slow MOS to 1.08 V and
 0 C, and fast MOS to 1.32 V and 70 C, each with the passives that go with
 them. A block may instead fail where a slow or fast process meets the other
 end of the supply or temperature range, or where the passives lean the
-other way from the MOS. This page records the shortest bench of each block
-at five such crossings. All figures come from the schematic, that is the
-xschem netlists with their estimated wire loads and no layout, and were
-made by ``make crossings`` before the core was drawn. The target now
-simulates the extracted OTA and bit block, and has not been run again on
-them, nor since the level shifter, the sequencer line latches and the
-taller Miller capacitors went in. It also holds ``adc_dc`` at ss, 1.08 V,
-70 C and at ff, 1.08 V, 70 C, where no named corner looks, and those two
-have not run either (``signoff/pending``).
+other way from the MOS. This page records the shortest bench of each block at five such
+crossings, and the whole converter at the two where the MOS meet the low
+supply and the hot end. All figures come from ``make crossings`` on the
+extracted OTA and bit block, with the fingers merged as in sign-off, and
+the other cells as schematics with their estimated wire loads.
 
 Crossings
 ---------
@@ -69,8 +65,9 @@ capacitor model sections, the temperature and both supplies changed.
 The benches are ``ota_ac`` for the OTA, ``bias_startup`` for the bias,
 ``bitblock_dc`` (nominal, no mismatch) and ``bitblock_settle`` for the bit
 block, ``pd_current`` for power-down and ``wakeup`` for the whole
-converter. Each ran once at each crossing, four runs at a time on one
-thread each. ``make crossings`` writes every printed figure to
+converter. Each ran once at each crossing, three runs at a time on one
+thread each. ``adc_dc`` converts its eight inputs at the first two
+crossings, on three threads each. ``make crossings`` writes every printed figure to
 ``build/crossings/figures.csv`` and the judged ones to
 ``build/crossings/results.csv``, where a run that failed or timed out
 shows as failed.
@@ -84,46 +81,52 @@ judged.
 =============== ===================== ================ ============= ========= =============== ============
 Bench           Figure                Crossing         Run           Value     Limit           Met
 =============== ===================== ================ ============= ========= =============== ============
-ota_ac          dc_gain_db            ss, 1.08 V, 70 C signoff sim   79.96     at least 73 dB  yes
-ota_ac          dc_gain_db            ff, 1.08 V, 70 C signoff sim   79.38     at least 73 dB  yes
-ota_ac          dc_gain_db            ff, 1.32 V, 0 C  signoff sim   86.38     at least 73 dB  yes
-ota_ac          dc_gain_db            ss, bcs passives plain ngspice 83.81     at least 73 dB  yes
-ota_ac          dc_gain_db            ff, wcs passives plain ngspice 84.15     at least 73 dB  yes
-ota_ac          phase_margin_deg      ss, 1.08 V, 70 C signoff sim   67.91     at least 60 deg yes
-ota_ac          phase_margin_deg      ff, 1.08 V, 70 C signoff sim   66.79     at least 60 deg yes
-ota_ac          phase_margin_deg      ff, 1.32 V, 0 C  signoff sim   70.6      at least 60 deg yes
-ota_ac          phase_margin_deg      ss, bcs passives plain ngspice 65.7      at least 60 deg yes
-ota_ac          phase_margin_deg      ff, wcs passives plain ngspice 73.78     at least 60 deg yes
-ota_ac          cmfb_phase_margin_deg ss, 1.08 V, 70 C signoff sim   75.43     at least 45 deg yes
-ota_ac          cmfb_phase_margin_deg ff, 1.08 V, 70 C signoff sim   73.85     at least 45 deg yes
-ota_ac          cmfb_phase_margin_deg ff, 1.32 V, 0 C  signoff sim   72.45     at least 45 deg yes
-ota_ac          cmfb_phase_margin_deg ss, bcs passives plain ngspice 73.13     at least 45 deg yes
-ota_ac          cmfb_phase_margin_deg ff, wcs passives plain ngspice 75.23     at least 45 deg yes
-bias_startup    startup_us            ss, 1.08 V, 70 C signoff sim   0.5279    at most 1.0 us  yes
-bias_startup    startup_us            ff, 1.08 V, 70 C signoff sim   0.4424    at most 1.0 us  yes
-bias_startup    startup_us            ff, 1.32 V, 0 C  signoff sim   0.3279    at most 1.0 us  yes
-bias_startup    startup_us            ss, bcs passives plain ngspice 0.4289    at most 1.0 us  yes
-bias_startup    startup_us            ff, wcs passives plain ngspice 0.389     at most 1.0 us  yes
-bitblock_dc     slope_error_pct       ss, 1.08 V, 70 C signoff sim   0.001175  at most 0.15 %  yes
-bitblock_dc     slope_error_pct       ff, 1.08 V, 70 C signoff sim   0.05614   at most 0.15 %  yes
-bitblock_dc     slope_error_pct       ff, 1.32 V, 0 C  signoff sim   0.02584   at most 0.15 %  yes
-bitblock_dc     slope_error_pct       ss, bcs passives plain ngspice 0.06645   at most 0.15 %  yes
-bitblock_dc     slope_error_pct       ff, wcs passives plain ngspice 0.0399    at most 0.15 %  yes
-bitblock_settle settle_error_pct      ss, 1.08 V, 70 C signoff sim   0.0001341 at most 0.05 %  yes
-bitblock_settle settle_error_pct      ff, 1.08 V, 70 C signoff sim   0.00115   at most 0.05 %  yes
-bitblock_settle settle_error_pct      ff, 1.32 V, 0 C  signoff sim   0.0001005 at most 0.05 %  yes
-bitblock_settle settle_error_pct      ss, bcs passives plain ngspice 0.0003017 at most 0.05 %  yes
-bitblock_settle settle_error_pct      ff, wcs passives plain ngspice 0.0001006 at most 0.05 %  yes
-pd_current      avdd_pd_ua            ss, 1.08 V, 70 C signoff sim   0.01144   at most 1.0 uA  yes
-pd_current      avdd_pd_ua            ff, 1.08 V, 70 C signoff sim   0.1362    at most 1.0 uA  yes
-pd_current      avdd_pd_ua            ff, 1.32 V, 0 C  signoff sim   0.01177   at most 1.0 uA  yes
-pd_current      avdd_pd_ua            ss, bcs passives plain ngspice 0.001697  at most 1.0 uA  yes
-pd_current      avdd_pd_ua            ff, wcs passives plain ngspice 0.02946   at most 1.0 uA  yes
-wakeup          ready_us              ss, 1.08 V, 70 C signoff sim   3.344     at most 4.2 us  yes
-wakeup          ready_us              ff, 1.08 V, 70 C signoff sim   3.344     at most 4.2 us  yes
-wakeup          ready_us              ff, 1.32 V, 0 C  signoff sim   3.344     at most 4.2 us  yes
-wakeup          ready_us              ss, bcs passives plain ngspice 3.344     at most 4.2 us  yes
-wakeup          ready_us              ff, wcs passives plain ngspice 3.344     at most 4.2 us  yes
+adc_dc          model_error_lsb       ss, 1.08 V, 70 C signoff sim   0         at most 1 LSB   yes
+adc_dc          model_error_lsb       ff, 1.08 V, 70 C signoff sim   0.635     at most 1 LSB   yes
+adc_dc          sndr_db               ss, 1.08 V, 70 C signoff sim   57.86     at least 58 dB  no, stretch
+adc_dc          sndr_db               ff, 1.08 V, 70 C signoff sim   57.11     at least 58 dB  no, stretch
+adc_dc          worst_error_lsb       ss, 1.08 V, 70 C signoff sim   0.343     at most 2 LSB   yes
+adc_dc          worst_error_lsb       ff, 1.08 V, 70 C signoff sim   0.826     at most 2 LSB   yes
+ota_ac          cmfb_phase_margin_deg ss, 1.08 V, 70 C signoff sim   80.71     at least 45 deg yes
+ota_ac          cmfb_phase_margin_deg ff, 1.08 V, 70 C signoff sim   79.73     at least 45 deg yes
+ota_ac          cmfb_phase_margin_deg ff, 1.32 V, 0 C  signoff sim   78.98     at least 45 deg yes
+ota_ac          cmfb_phase_margin_deg ss, bcs passives plain ngspice 79.05     at least 45 deg yes
+ota_ac          cmfb_phase_margin_deg ff, wcs passives plain ngspice 80.91     at least 45 deg yes
+ota_ac          dc_gain_db            ss, 1.08 V, 70 C signoff sim   80.61     at least 73 dB  yes
+ota_ac          dc_gain_db            ff, 1.08 V, 70 C signoff sim   79.87     at least 73 dB  yes
+ota_ac          dc_gain_db            ff, 1.32 V, 0 C  signoff sim   87.01     at least 73 dB  yes
+ota_ac          dc_gain_db            ss, bcs passives plain ngspice 84.27     at least 73 dB  yes
+ota_ac          dc_gain_db            ff, wcs passives plain ngspice 85.09     at least 73 dB  yes
+ota_ac          phase_margin_deg      ss, 1.08 V, 70 C signoff sim   79.41     at least 60 deg yes
+ota_ac          phase_margin_deg      ff, 1.08 V, 70 C signoff sim   77.08     at least 60 deg yes
+ota_ac          phase_margin_deg      ff, 1.32 V, 0 C  signoff sim   79.44     at least 60 deg yes
+ota_ac          phase_margin_deg      ss, bcs passives plain ngspice 76.4      at least 60 deg yes
+ota_ac          phase_margin_deg      ff, wcs passives plain ngspice 83.12     at least 60 deg yes
+bias_startup    startup_us            ss, 1.08 V, 70 C signoff sim   0.6322    at most 1.0 us  yes
+bias_startup    startup_us            ff, 1.08 V, 70 C signoff sim   0.5125    at most 1.0 us  yes
+bias_startup    startup_us            ff, 1.32 V, 0 C  signoff sim   0.3837    at most 1.0 us  yes
+bias_startup    startup_us            ss, bcs passives plain ngspice 0.5135    at most 1.0 us  yes
+bias_startup    startup_us            ff, wcs passives plain ngspice 0.4528    at most 1.0 us  yes
+bitblock_dc     slope_error_pct       ss, 1.08 V, 70 C signoff sim   0.04507   at most 0.15 %  yes
+bitblock_dc     slope_error_pct       ff, 1.08 V, 70 C signoff sim   0.09306   at most 0.15 %  yes
+bitblock_dc     slope_error_pct       ff, 1.32 V, 0 C  signoff sim   0.04186   at most 0.15 %  yes
+bitblock_dc     slope_error_pct       ss, bcs passives plain ngspice 0.02474   at most 0.15 %  yes
+bitblock_dc     slope_error_pct       ff, wcs passives plain ngspice 0.0459    at most 0.15 %  yes
+bitblock_settle settle_error_pct      ss, 1.08 V, 70 C signoff sim   0.0005369 at most 0.05 %  yes
+bitblock_settle settle_error_pct      ff, 1.08 V, 70 C signoff sim   0.01343   at most 0.05 %  yes
+bitblock_settle settle_error_pct      ff, 1.32 V, 0 C  signoff sim   0.000175  at most 0.05 %  yes
+bitblock_settle settle_error_pct      ss, bcs passives plain ngspice 0.0002015 at most 0.05 %  yes
+bitblock_settle settle_error_pct      ff, wcs passives plain ngspice 0.001443  at most 0.05 %  yes
+pd_current      avdd_pd_ua            ss, 1.08 V, 70 C signoff sim   0.01212   at most 1.0 uA  yes
+pd_current      avdd_pd_ua            ff, 1.08 V, 70 C signoff sim   0.1497    at most 1.0 uA  yes
+pd_current      avdd_pd_ua            ff, 1.32 V, 0 C  signoff sim   0.02673   at most 1.0 uA  yes
+pd_current      avdd_pd_ua            ss, bcs passives plain ngspice 0.002455  at most 1.0 uA  yes
+pd_current      avdd_pd_ua            ff, wcs passives plain ngspice 0.04092   at most 1.0 uA  yes
+wakeup          active_power_uw       ss, 1.08 V, 70 C signoff sim   150.9     at most 240 uW  typical only
+wakeup          active_power_uw       ff, 1.08 V, 70 C signoff sim   208.5     at most 240 uW  typical only
+wakeup          active_power_uw       ff, 1.32 V, 0 C  signoff sim   219.6     at most 240 uW  typical only
+wakeup          active_power_uw       ss, bcs passives plain ngspice 194.4     at most 240 uW  typical only
+wakeup          active_power_uw       ff, wcs passives plain ngspice 165.1     at most 240 uW  typical only
 wakeup          first_code_error_lsb  ss, 1.08 V, 70 C signoff sim   0         at most 2 LSB   yes
 wakeup          first_code_error_lsb  ff, 1.08 V, 70 C signoff sim   0         at most 2 LSB   yes
 wakeup          first_code_error_lsb  ff, 1.32 V, 0 C  signoff sim   0         at most 2 LSB   yes
@@ -134,23 +137,37 @@ wakeup          first_code_us         ff, 1.08 V, 70 C signoff sim   13.34     a
 wakeup          first_code_us         ff, 1.32 V, 0 C  signoff sim   13.34     at most 14.2 us yes
 wakeup          first_code_us         ss, bcs passives plain ngspice 13.34     at most 14.2 us yes
 wakeup          first_code_us         ff, wcs passives plain ngspice 13.34     at most 14.2 us yes
-wakeup          active_power_uw       ss, 1.08 V, 70 C signoff sim   129.3     at most 240 uW  typical only
-wakeup          active_power_uw       ff, 1.08 V, 70 C signoff sim   182.4     at most 240 uW  typical only
-wakeup          active_power_uw       ff, 1.32 V, 0 C  signoff sim   197.1     at most 240 uW  typical only
-wakeup          active_power_uw       ss, bcs passives plain ngspice 166.8     at most 240 uW  typical only
-wakeup          active_power_uw       ff, wcs passives plain ngspice 148.8     at most 240 uW  typical only
+wakeup          ready_us              ss, 1.08 V, 70 C signoff sim   3.344     at most 4.2 us  yes
+wakeup          ready_us              ff, 1.08 V, 70 C signoff sim   3.344     at most 4.2 us  yes
+wakeup          ready_us              ff, 1.32 V, 0 C  signoff sim   3.344     at most 4.2 us  yes
+wakeup          ready_us              ss, bcs passives plain ngspice 3.344     at most 4.2 us  yes
+wakeup          ready_us              ff, wcs passives plain ngspice 3.344     at most 4.2 us  yes
 =============== ===================== ================ ============= ========= =============== ============
 
 Every judged figure was met at every crossing, and no block stopped
-working. Fast MOS at the low supply and the high temperature gave the
-lowest OTA gain (79.4 dB against 73 dB), the slowest residue settling
-(0.0011 %) and the highest power-down current (0.136 uA). Slow MOS with
-best-case passives gave the lowest OTA phase margin (65.7 degrees) and
-the largest residue slope error (0.066 %).
+working. ``sndr`` is a stretch row and gates nothing. Fast MOS at the low
+supply and the high temperature gave the lowest OTA gain (79.9 dB against
+73 dB), the largest residue slope error (0.093 %), the slowest residue
+settling (0.013 %), the highest power-down current (0.150 uA) and the
+converter's largest error (0.826 LSB, with the model within 0.635 LSB).
+There the transistors gave codes 30 and 385 at -0.375 and -0.0985 V, one
+code under the model, and the other six as the model. At ss, 1.08 V and
+70 C the converter gave the same codes as at typical. Slow MOS with
+best-case passives gave the lowest OTA phase margin (76.4 degrees).
 
-From the third clock fall of the first conversion on, the OTA output
-common mode sat between 0.632 and 0.670 V over the five ``wakeup`` runs,
-32 to 70 mV above VCM, and the first codes were unaffected.
+At the residue instants the bit block deck of ``adc_dc`` put the OTA's
+output common mode at 596.9 mV at ss, 1.08 V, 70 C and at 612.7 mV at ff,
+1.08 V, 70 C, and the thresholds at +/-102.6 and +/-89.8 mV. From the
+third clock fall of the first conversion on, the OTA output common mode
+sat between 0.587 and 0.614 V over the five ``wakeup`` runs.
+
+All figures are from ``make crossings`` on the sources of commit 9c69128,
+run in three parts on one machine. The two ``adc_dc`` runs were made again
+after ngspice's KLU solver was taken out of the converter decks, and gave
+the same figures as with it. The five settling runs were made again once
+the settling deck had the converter's sample lengths. ``tclsh
+scripts/crossings.tcl --reuse crossings`` then gathered all of them into
+``build/crossings/results.csv``.
 
 Supplies apart, mismatch, a moved CMFB reference and the other review runs
 are recorded beside their findings in Plan review findings.

@@ -99,7 +99,8 @@ and DVDD at 1.08 V, and 0.146 uA the other way round, with 0.756 uA and
 extracted). The shifter delays PD by at most 1.3 ns (``level_shifter``,
 schematic), and with it ``wakeup`` at slow_cold gave READY at 3.34 us, the
 first code at 13.34 us and a first conversion 0 LSB from a settled one
-(``signoff sim``, core extracted). Conversion with the supplies apart has not been run.
+(``signoff sim``, core extracted). With the supplies apart at ff and 70 C the converter gave
+the same eight codes as at typical (R5 runs of ``make review``, core extracted).
 
 Transfer function
 -----------------
@@ -111,7 +112,7 @@ converter gives CODE = floor(512.5 + 1280 Vin) for a differential input Vin in
 volts, so -0.375 V gives 32 and +0.375 V gives 992.
 
 No phase stores the OTA offset, so the converter digitises the input plus
-about 3.3 times the OTA offset. The residue at zero input spread over 1.82 mV
+about 3.3 times the OTA offset. The residue at zero input spread over 3.19 mV
 (one sigma) in the ten typical mismatch samples of ``bitblock_dc`` in the last
 check.
 
@@ -125,20 +126,20 @@ maximum are over the three corners.
 ===================================== ========= ========= ========= ============ ===================================
 Figure                                Min       Typical   Max       Limit        Run and netlist
 ===================================== ========= ========= ========= ============ ===================================
-OTA DC gain                           83.1 dB   84.1 dB   84.1 dB   73 dB min    last check, ota_ac, OTA extracted
-OTA phase margin, worse loop          73.3 deg  74.0 deg  74.0 deg  60 deg min   last check, ota_ac, OTA extracted
-OTA unity-gain frequency, open loop             12.8 MHz                         last check, ota_ac, OTA extracted
-CMFB phase margin                     79.9 deg  79.9 deg  80.1 deg  45 deg min   last check, ota_ac, OTA extracted
-Bias start-up to 1%                   0.41 us   0.46 us   0.56 us   1 us max     last check, bias_startup, schematic
-Residue slope error, nominal          0.053 %   0.076 %   0.076 %   0.15 % max   last check, bitblock_dc, core extracted
-Residue slope error, worst seed         0.092 %   0.110 %   0.110 %   0.15 % max   last check, bitblock_dc, core extracted
-Residue settling error in 400 ns      0.0004 %  0.0004 %  0.015 %   0.05 % max   last check, bitblock_settle, core extracted
-Eight DC inputs, worst error          0.34 LSB  0.34 LSB  0.68 LSB  2 LSB max    last check, adc_dc, core extracted
+OTA DC gain                           83.4 dB   84.8 dB   84.8 dB   73 dB min    last check, ota_ac, OTA extracted
+OTA phase margin, worse loop          78.7 deg  79.9 deg  79.9 deg  60 deg min   last check, ota_ac, OTA extracted
+OTA unity-gain frequency, open loop             13.1 MHz                         last check, ota_ac, OTA extracted
+CMFB phase margin                     79.9 deg  80.0 deg  80.1 deg  45 deg min   last check, ota_ac, OTA extracted
+Bias start-up to 1%                   0.43 us   0.48 us   0.58 us   1 us max     last check, bias_startup, schematic
+Residue slope error, nominal          0.037 %   0.037 %   0.049 %   0.15 % max   last check, bitblock_dc, core extracted
+Residue slope error, worst seed       0.074 %   0.074 %   0.084 %   0.15 % max   last check, bitblock_dc, core extracted
+Residue settling error in 400 ns      0.0004 %  0.0004 %  0.012 %   0.05 % max   last check, bitblock_settle, core extracted
+Eight DC inputs, worst error          0.34 LSB  0.34 LSB  0.34 LSB  2 LSB max    last check, adc_dc, core extracted
 READY after PD falls                  3.34 us   3.34 us   3.34 us   4.2 us max   last check, wakeup, core extracted
 First code after PD falls             13.34 us  13.34 us  13.34 us  14.2 us max  last check, wakeup, core extracted
 First conversion against settled      0 LSB     0 LSB     0 LSB     2 LSB max    last check, wakeup, core extracted
-Active power                          101.3 uW  157.2 uW  249.2 uW  240 uW typ   last check (typical), wakeup
-AVDD current in power-down            0.0007 uA 0.010 uA  0.179 uA  1 uA max     last check, pd_current, core extracted
+Active power                          116.2 uW  178.1 uW  279.4 uW  240 uW typ   last check (typical), wakeup
+AVDD current in power-down            0.0008 uA 0.010 uA  0.183 uA  1 uA max     last check, pd_current, core extracted
 DVDD current in power-down                                1.05 uA                last check, pd_current, fast_hot
 ===================================== ========= ========= ========= ============ ===================================
 
@@ -149,19 +150,19 @@ of the PD pull-downs now comes from AVDD.
 The agreement and the SNDR come from the ``adc_dc`` bench of the last check,
 the other model figures from ``make model_record`` with the typical parameters
 that the bench printed and the noise of ``benches/bitblock_noise.sp`` at
-typical that it took, all estimates from .noise. Cycle 1 carries 169 uV rms and
-each gain-2 cycle 194 uV rms at its output, the OTA's noise with the kT/C of
+typical that it took, all estimates from .noise. Cycle 1 carries 173 uV rms and
+each gain-2 cycle 197 uV rms at its output, the OTA's noise with the kT/C of
 the pair that samples it, and the input sample 73 uV rms.
 
 ===================================== ========= ============================================
 Model figure                          Typical   Run
 ===================================== ========= ============================================
-Agreement with the transistor codes   0.92 LSB  last check, adc_dc, 1.00 and 0.73 LSB at the others
-SNDR, tone near fs/10, -1 dBFS        57.6 dB   last check, 58.2 and 57.2 dB at the others
-SFDR                                  71.1 dB   make model_record, seed 1
-ENOB                                  9.27 bit  make model_record, seed 1
-Worst DNL                             0.27 LSB  make model_record, sine histogram
-Worst INL                             0.41 LSB  make model_record, sine histogram
+Agreement with the transistor codes   0 LSB     last check, adc_dc, noiseless model, 0 at the others
+SNDR, tone near fs/10, -1 dBFS        57.7 dB   last check, 58.3 and 57.2 dB at the others
+SFDR                                  74.0 dB   make model_record, seed 1
+ENOB                                  9.28 bit  make model_record, seed 1
+Worst DNL                             0.33 LSB  make model_record, sine histogram
+Worst INL                             0.39 LSB  make model_record, sine histogram
 ===================================== ========= ============================================
 
 The SNDR misses the specification's stretch figure of 58 dB at typical and
@@ -172,8 +173,7 @@ output common mode from block simulations at each corner (Design failures,
 Model agreement on its limit).
 
 The active power limit holds at typical alone. Its slow_cold and fast_hot
-figures are from the plain ngspice ``wakeup`` runs, core extracted, that
-checked the step limit and tolerance of that deck (README, sign-off time).
+figures are from the ``wakeup`` runs of the last check, core extracted.
 The first conversion's code equals that of a settled conversion of the same
 input at every corner.
 
@@ -187,13 +187,14 @@ Each picture is written by the make target that it names.
 OTA loop gain and phase at typical in both feedback configurations of the bit
 block, as ``ota_ac`` computes them from its Tian injections (``make datasheet``,
 ``signoff sim`` at typical, OTA extracted). The crossovers are at 6.4 MHz in the gain-2 cycle and
-12.6 MHz in cycle 1, with 79.5 and 74.0 degrees of phase margin.
+12.6 MHz in cycle 1 in the last check before the OTA's power-down cut was widened. In the
+last check the worse loop has 79.9 degrees of phase margin.
 
 .. image:: residue_transfer.png
 
 Residue transfer of one gain-2 cycle of the model with pair B's typical
-parameters as the ``adc_dc`` bench printed them, against the ideal
-2 Vin - D Vref (``make datasheet``).
+parameters and thresholds as the ``adc_dc`` bench printed them, against the ideal
+2 Vin - D Vref, which decides at +/-Vref/4 (``make datasheet``).
 
 .. image:: wakeup.png
 

@@ -41,9 +41,12 @@ extracted.
      - blocks the specification
      - The ``bias`` and the ``ota`` feed their PMOS mirrors, cascodes and
        loads from ``avdd_on`` through a short-channel PMOS cut (``MCUT``,
-       2 um and 12 um) that is off in power-down. Nodes behind the cut are
+       2 um and 36 um) that is off in power-down. Nodes behind the cut are
        pulled to a rail. The total off width has not yet been added up
-       against the 40 um budget.
+       against the 40 um budget. The OTA's cut went from 12 to 36 um so
+       that its drop no longer pulls the outputs above VCM (Design
+       failures), and ``pd_current`` at fast_hot went from 0.1791 to
+       0.1831 uA with it (``signoff sim``, core extracted).
      - ``pd_current`` at fast_hot.
    * - R3
      - The wake-up hold was released by ``run``, which stays low all through
@@ -113,7 +116,15 @@ extracted.
        same two runs, on the core extracted, gave 0.179 uA of AVDD with
        AVDD high and 0.146 uA with DVDD high, both under 1 uA, and 0.756 uA
        and 1.024 uA of DVDD. ``make review`` also runs the shifter's own
-       bench at ss and 0 C with either supply at 1.32 V.
+       bench at ss and 0 C with either supply at 1.32 V. The whole
+       converter then converted its eight inputs at ff and 70 C with the
+       supplies apart (``adc_dc_avdd_high`` and ``adc_dc_dvdd_high``,
+       ``make review`` with the drawn core extracted and merged). With AVDD
+       at 1.32 V and DVDD at 1.08 V, and with the two swapped, both gave
+       codes 31, 382, 386, 473, 638, 642, 837 and 993, a worst error of
+       0.343 LSB against 2 LSB, and the model's codes. The OTA output
+       sat at 607.9 and 614.5 mV at the residue instants, and the
+       thresholds at +/-93.4 and +/-88.6 mV.
    * - R6
      - With the supplies ramping and PD low nothing resets the sequencer. In
        d_cosim every flop stays unknown, and in silicon READY can rise while

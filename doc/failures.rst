@@ -320,3 +320,87 @@ model's SNDR went from 57.19 to 58.22 dB.
 In the last ``make check``, with the latches, the model agreed with the
 transistors within 0.919, 1.000 and 0.729 LSB at typical, slow_cold and
 fast_hot, and its SNDR was 57.55, 58.22 and 57.16 dB.
+
+OTA outputs above VCM
+---------------------
+
+At the residue instants the OTA's output common mode was 650.0, 636.3 and
+674.8 mV at typical, slow_cold and fast_hot, against VCM at 600 mV, and the
+comparator thresholds followed it to +/-65.45, +/-70.25 and +/-57.25 mV
+(``adc_dc`` in the last whole check). The wake-up picture showed the
+outputs near 0.65 V in idle as well.
+
+An operating point of the OTA with its bias cell at typical, in unity
+feedback with the switched-capacitor loop replaced by its settled value
+(schematic, plain ngspice), put the outputs 42 mV high, so the fault was in
+the DC currents. The power-down cut ``XMCUT``, 12 um wide, carried the
+OTA's 116 uA and dropped 19.5 mV, while the bias cell's cut dropped 8.6 mV.
+Every PMOS on ``vbp`` in the OTA then had 11 mV less gate drive than the
+bias diode that set it and carried about a fifth less current. ``XMRP``
+gave 1.59 uA instead of 2 uA, so ``vcmref`` fell, and ``XMTP`` gave 6.1 uA
+instead of 8 uA, so the fold node needed 12.7 uA from ``XMCP``. ``vcmfb`` had
+to sit 42 mV above ``vcmref`` to give it, and the outputs with it.
+
+``XMCUT`` is now 36 um wide, drawn as four fingers of 9 um, and drops no
+more than the bias cell's cut. The OTA grew from 18,445 to 19,213 um2, and
+in the same operating point its supply current went from 116 to 134 uA. A transient of the OTA
+with its clocked common-mode loop (schematic, plain ngspice) put the outputs
+at -2.2, -11.4 and +11.4 mV from VCM at typical, slow_cold and fast_hot,
+against +46, +32 and +70 mV before. In the converter the common mode and
+the thresholds are now:
+
+========================= ============ ============ ============
+Figure                    typical      slow_cold    fast_hot
+========================= ============ ============ ============
+Output common mode, 12 um 650.0 mV     636.3 mV     674.8 mV
+Output common mode, 36 um 596.2 mV     588.4 mV     609.7 mV
+Thresholds, 12 um         +/-65.45 mV  +/-70.25 mV  +/-57.25 mV
+Thresholds, 36 um         +/-102.55 mV +/-112.45 mV +/-92.25 mV
+========================= ============ ============ ============
+
+The 36 um figures are from ``adc_dc`` in the last whole check. The
+thresholds now sit within 12.5 mV of +/-Vref/4, and the digit correction
+keeps its margin on both sides.
+
+Slope deck stopped at the fifth clock edge
+------------------------------------------
+
+To shorten ``bitblock_dc`` we tried the trapezoidal rule, ngspice's KLU
+solver, a relative tolerance of 2e-4 and a 20 ns step limit in place of
+Gear, the default solver, 1e-4 and 10 ns. At typical the trapezoidal rule
+took 7,325 accepted time points against 10,030 with Gear, 2e-4 took 7,982,
+and KLU cut the factor time of a run from 34 to 9 seconds. No setting moved
+the slope error by more than 0.0009 points at any corner. But runs with
+these settings stopped with a time step too small, every one at 4.266 us,
+where the clock source starts its rising edge 5. One of ten mismatch
+samples at typical on the trapezoidal rule with KLU, one of three on
+2e-4 with KLU, and two of the 33 runs of a whole check on 2e-4 and 20 ns
+without KLU (slow_cold sample 10 and fast_hot sample 2). With KLU every run
+also warned of a singular matrix at the OTA's nulling resistor
+(``x1_comp_n``), which the default solver never did.
+
+The slope deck keeps Gear, the default solver, 1e-4 and a 10 ns step
+limit, the settings with which it has run every check so far, and is
+shortened by the periods it simulates alone (README, Sign-off time).
+
+Model held to a noiseless transient with noise
+----------------------------------------------
+
+``model_agreement`` compared the model with sample noise (kT/C, seed 1)
+against a transient that has none. The two end inputs sit on code edges,
+so one noise draw moved the endpoint line and the agreement with it
+(Model agreement on its limit). The model that is held to the transistors
+now runs without noise, and ``model_error_lsb`` is that comparison. The same
+comparison with the sample noise is printed as ``model_noise_error_lsb``,
+and the tone keeps its noise.
+
+========================= ============ ============ ============
+Figure                    typical      slow_cold    fast_hot
+========================= ============ ============ ============
+model_error_lsb           0 LSB        0 LSB        0 LSB
+model_noise_error_lsb     0 LSB        0.838 LSB    0 LSB
+========================= ============ ============ ============
+
+Both are from ``adc_dc`` in the last whole check. At slow_cold the noise
+draw moved the model's code at 0.375 V from 993 to 992, a code edge, and
+the endpoint line with it.

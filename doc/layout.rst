@@ -69,19 +69,20 @@ reference into one diode of each mirror's unit stands in for the bias cell,
 ``doc/core.rst`` with the edge times of the clock generator's schematic at
 typical, and ``scripts/switch_lines.tcl`` writes them (``make lines``). The
 converter's own settling row in ``signoff/demica.toml`` runs the same core
-inside the analog core with the transistor clock generator. The same
-extracted netlists are simulated by every bench of ``signoff/demica.toml``.
+inside the analog core with the transistor clock generator. Both configurations simulate signoff's own extraction with the parallel fingers of
+each device merged (``make extracted``).
 Density and antenna rules are not run on the core.
 
 ========= ========== ======================================= ============
 Cell      Area       LVS                                     DRC
 ========= ========== ======================================= ============
-ota       18,445 um2 63 devices and 14 ports match           no violation
-bitblock  91,240 um2 match, with the OTA inside              no violation
+ota       19,213 um2 63 devices and 14 ports match           no violation
+bitblock  92,499 um2 match, with the OTA inside              no violation
 ========= ========== ======================================= ============
 
 These are from ``signoff run signoff/bitblock.toml`` on the drawn cells as
-committed, with the Miller capacitors at 34 by 46 um.
+committed, with the Miller capacitors at 34 by 46 um and the power-down cut 36 um wide
+(commit a995a7b).
 
 Planted layout fault
 --------------------

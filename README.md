@@ -22,7 +22,8 @@ and the conversion started there is already valid.
 ```
 
 The datasheet is `doc/datasheet.rst`. The bit block and its OTA are drawn in Magic
-(`doc/layout.rst`), and every bench simulates their extracted netlist. The cell ports and the switch plan are in `doc/core.rst`, the plan
+(`doc/layout.rst`), and every bench simulates their extracted netlist, signoff's own
+extraction with the parallel fingers of each device merged (`make extracted`). The cell ports and the switch plan are in `doc/core.rst`, the plan
 review's findings and their tests in `doc/design_review.rst`, the runs at the crossings of the
 specification's ranges in `doc/crossings.rst`, and the design faults met so far in
 `doc/failures.rst`.
@@ -30,118 +31,141 @@ specification's ranges in `doc/crossings.rst`, and the design faults met so far 
 ## Results
 
 Every figure below comes from the last `make check`, run by `.ci/run` on a clean clone of
-commit 9cc1b3a with an empty HOME, in 96 minutes on 8 cores. The OTA and the bit block are simulated as their
-extracted netlists (capacitance only, from `signoff/bitblock.toml`'s Magic extraction), and the
-bias, ladder, comparators, level shifter and clock generator as their xschem schematics with
-estimated wire loads. The model rows come from the real-number model in `rtl/adc_model.sv`,
-whose parameters the `adc_dc` bench takes from its own block simulations at each corner. In
-the same run both drawn cells passed DRC and LVS, all four planted faults were caught, and both configurations
-ended in SIGNOFF PASS. What is not met is in `signoff/pending` with its reason.
+commit a995a7b with an empty HOME, in 38.2 minutes and 249 CPU-minutes on 8 cores. The OTA
+and the bit block are simulated as signoff's own extraction (capacitance only) with their
+parallel fingers merged (`make extracted`), and the bias, ladder, comparators, level shifter
+and clock generator as their xschem schematics with estimated wire loads. The model rows come
+from the real-number model in `rtl/adc_model.sv`, whose parameters the `adc_dc` bench takes
+from its own block simulations at each corner. In the same run both drawn cells passed DRC
+and LVS, all four planted faults were caught, and both configurations ended in SIGNOFF PASS.
+What is not met is in `signoff/pending` with its reason.
 
 | Row | Specification | typical | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| ota_dc_gain | at least 73 dB | 84.1 dB | 83.8 dB | 83.1 dB | ota_ac | OTA extracted |
-| ota_phase_margin | at least 60 deg | 74.0 deg | 73.3 deg | 73.5 deg | ota_ac | OTA extracted |
-| cmfb_phase_margin | at least 45 deg | 79.9 deg | 79.9 deg | 80.1 deg | ota_ac | OTA extracted |
-| bias_startup | at most 1 us | 0.46 us | 0.56 us | 0.41 us | bias_startup | schematic |
-| residue_slope | 2 +/- 0.15 % | 0.076 % | 0.053 % | 0.066 % | bitblock_dc | core extracted |
-| residue_slope_mismatch | 2 +/- 0.15 %, worst of 10 seeds | 0.110 % | 0.092 % | 0.100 % | bitblock_dc | core extracted |
-| residue_settling | at most 0.05 % | 0.0004 % | 0.0004 % | 0.015 % | bitblock_settle | core extracted |
+| ota_dc_gain | at least 73 dB | 84.8 dB | 84.7 dB | 83.4 dB | ota_ac | OTA extracted |
+| ota_phase_margin | at least 60 deg | 79.9 deg | 79.7 deg | 78.7 deg | ota_ac | OTA extracted |
+| cmfb_phase_margin | at least 45 deg | 80.0 deg | 80.1 deg | 79.9 deg | ota_ac | OTA extracted |
+| bias_startup | at most 1 us | 0.48 us | 0.58 us | 0.43 us | bias_startup | schematic |
+| residue_slope | 2 +/- 0.15 % | 0.037 % | 0.049 % | 0.042 % | bitblock_dc | core extracted |
+| residue_slope_mismatch | 2 +/- 0.15 %, worst of 10 seeds | 0.074 % | 0.084 % | 0.077 % | bitblock_dc | core extracted |
+| residue_settling | at most 0.05 % | 0.0004 % | 0.0004 % | 0.012 % | bitblock_settle | core extracted |
 | convert_typical | at most 2 LSB | 0.34 LSB | | | adc_dc | core extracted |
-| dc_inputs | at most 2 LSB | 0.34 LSB | 0.68 LSB | 0.34 LSB | adc_dc | core extracted |
+| dc_inputs | at most 2 LSB | 0.34 LSB | 0.34 LSB | 0.34 LSB | adc_dc | core extracted |
 | ready_time | at most 4.2 us | 3.34 us | 3.34 us | 3.34 us | wakeup | core extracted |
 | first_conversion | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | wakeup | core extracted |
 | first_code_time | at most 14.2 us | 13.34 us | 13.34 us | 13.34 us | wakeup | core extracted |
-| active_power | at most 240 uW | 157.2 uW | | | wakeup | core extracted |
-| pd_current | at most 1 uA | 0.010 uA | 0.0007 uA | 0.179 uA | pd_current | core extracted |
-| model_agreement | at most 1 LSB | 0.919 LSB | 1.000 LSB | 0.729 LSB | adc_dc | model against core extracted |
+| active_power | at most 240 uW | 178.1 uW | | | wakeup | core extracted |
+| pd_current | at most 1 uA | 0.010 uA | 0.0008 uA | 0.183 uA | pd_current | core extracted |
+| model_agreement | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | adc_dc | model against core extracted |
 | model_residue_upper | 195.9 to 196.1 mV | 195.98 mV | | | model_residue | model |
 | model_residue_lower | -196.1 to -195.9 mV | -195.98 mV | | | model_residue | model |
-| sndr (stretch) | at least 58 dB | 57.55 dB | 58.22 dB | 57.16 dB | adc_dc | model, noise from .noise of the core extracted |
+| sndr (stretch) | at least 58 dB | 57.65 dB | 58.32 dB | 57.15 dB | adc_dc | model, noise from .noise of the core extracted |
 | sequencer_bench | 0 failures | 0 | | | sequencer_bench | RTL |
 | sequencer_reset | 0 unknown outputs | 0 | | | sequencer_reset | RTL |
 | flow_violations | 0 | 0 | | | sequencer_flow | routed sequencer |
 | flow_setup_slack | at least 0 ns | 2.07 ns | | | sequencer_flow | routed sequencer |
 | flow_hold_slack | at least 0 ns | 0.08 ns | | | sequencer_flow | routed sequencer |
 
-`model_agreement` is at most 1 LSB at every corner and sits on it at slow_cold, where the
-transistors give one code less than the model at -0.1015 V and one more at 0.2535 V. The
-model takes the converter's line timing, the sub-DAC steps and the thresholds at the OTA's
-output common mode from block simulations at the corner (Design failures, Model agreement
-on its limit). `sndr` is a stretch row and gates nothing. `residue_settling` is judged
-twice. `signoff/demica.toml` runs the core inside the analog core, and `signoff/bitblock.toml`
-runs the bit block alone with its bias and switch lines from the bench (`doc/layout.rst`),
-so that only drawn cells are simulated. In the same run the second gave 0.00023 %,
-0.00008 % and 0.0156 % on the extracted netlist, and signed off with SIGNOFF PASS. At
-typical the eight DC inputs convert to codes 30, 381, 385, 472, 638, 642, 837 and 993,
-against 32, 382, 386, 473, 638, 642, 836 and 992 for an ideal converter. The model's own
-typical figures, from `make model_record` with the parameters of that run, are an SFDR of
-71.05 dB, a worst DNL of 0.27 LSB and a worst INL of 0.41 LSB. The OTA's worse phase margin
-is that of the cycle-1 loop (both capacitors in feedback) at every corner. Active power at
-typical includes 4.0 uW from the references, and at fast_hot it was 249.2 uW, where the
-specification sets no limit.
+The OTA's power-down cut is now 36 um wide instead of 12 um. The narrow cut dropped 11 mV
+more than the bias cell's and starved every PMOS on `vbp`, which left the OTA outputs 36 to
+75 mV above VCM (Design failures, "OTA outputs above VCM"). At the residue instants the
+outputs now sit at 596.2, 588.4 and 609.7 mV at typical, slow_cold and fast_hot, and the
+comparator thresholds at +/-102.55, +/-112.45 and +/-92.25 mV, against +/-65.45, +/-70.25
+and +/-57.25 mV before. The OTA draws more, and active power at typical went from 157.2 to
+178.1 uW. Its phase margins rose by about 5 degrees. At typical the eight DC inputs convert
+to codes 31, 382, 386, 473, 638, 642, 837 and 993, against 32, 382, 386, 473, 638, 642, 836
+and 992 for an ideal converter, and slow_cold and fast_hot give the same codes.
 
-The crossings of the specification's ranges and the plan review's runs outside sign-off
-(`make crossings`, `make review`) were made on the schematic before the core was drawn. Every
-crossing figure was met (`doc/crossings.rst`). They have not been run again on the extracted
-core (`signoff/pending`). Of the review runs only R5, with the supplies apart, missed its row
-(`doc/design_review.rst`). Its two runs were made again on the core extracted once PD went
-through the level shifter, and met it (below).
+`model_agreement` now compares the model without sample noise with the transient, which has
+none. The same comparison with the sample noise (seed 1) is printed as
+`model_noise_error_lsb`, 0, 0.838 and 0 LSB at the three corners (Design failures, "Model
+held to a noiseless transient with noise"). `sndr` is a stretch row and gates nothing.
+`residue_settling` is judged twice. `signoff/demica.toml` runs the core inside the analog core,
+and `signoff/bitblock.toml` runs the bit block alone with its bias and switch lines from the
+bench (`doc/layout.rst`), so that only drawn cells are simulated. In the same run the second
+gave 0.00017 %, 0.00005 % and 0.0120 %, and signed off with SIGNOFF PASS. Active power at
+fast_hot was 279.4 uW and at slow_cold 116.2 uW, where the specification sets no limit.
+The model's own typical figures, from `make model_record` with the parameters of that run,
+are an SFDR of 74.03 dB, a worst DNL of 0.33 LSB and a worst INL of 0.39 LSB. In the ten
+typical mismatch samples of `bitblock_dc` the residue at zero input spread over 3.19 mV (one
+sigma), against 1.55 mV in the last check before this change; we have not looked into why.
+
+`make crossings` ran again on the extracted core, with `adc_dc` at ss, 1.08 V, 70 C and at
+ff, 1.08 V, 70 C, and every judged figure was met (`doc/crossings.rst`). The two review runs
+of the converter with the supplies apart met their rows too (`doc/design_review.rst`, R5).
 
 ## Sign-off time
 
-`signoff run` starts the benches in the order of the locked rows, longest first: the three
-`adc_dc` runs, the three `wakeup` runs, the 33 `bitblock_dc` runs (nominal and 10 mismatch
-samples at each corner), and the short benches last. The last whole `.ci/run`, on a clean
-clone of commit 9cc1b3a with an empty HOME, took 96 minutes and 595 CPU-minutes on
-8 cores, which misses the specification's 30-minute aim (`signoff/pending`). Each `adc_dc`
-run starts three ngspice processes, so for the first 33 minutes 14 processes shared the
-8 cores beside `signoff/bitblock.toml`. `adc_dc` took 32 to 33 minutes a corner and `wakeup`
-17 to 19. The `bitblock_dc` runs took 13 to 16 minutes while they shared the machine with
-`adc_dc`, and about 8 minutes after. The planted faults took 14 minutes after the rest.
+The last whole `.ci/run`, on a clean clone of commit a995a7b with `../shared` beside it, an
+empty HOME and nothing else running, was green in 38.2 minutes with 249 CPU-minutes of user
+time on 8 cores (from `time`), against the specification's 30 minutes and the 200
+CPU-minutes that the four cells drawn next need. Both configurations ended in SIGNOFF PASS.
+The runs of `signoff/demica.toml` took 31.4 minutes and its four faults 6.6 minutes after
+them. The last whole run before this change took 52.4 minutes and 315 CPU-minutes, so the
+time fell by 27 % and the CPU time by 21 %, and `ci_time` stays in `signoff/pending`.
 
-In this change the `model` bench was dropped, so the eight inputs are converted on
-transistors once a corner. `adc_dc` converts them in two decks of four inputs side by side,
-while the model's block simulations run on a third process and finish first. The design changes
-of the same change cost little time. Three `bitblock_dc` runs at typical, started together
-on one machine, took 563 s before them, 590 s with the taller Miller capacitors and 633 s
-with the sequencer line latches as well (Design failures). The whole run is long because its
-CPU time does not fit in 30 minutes on 8 cores, and because the machine was oversubscribed
-while `adc_dc` ran.
+`signoff run` starts the runs in the order of the locked rows, longest first: the three
+`adc_dc` runs, the three `wakeup` runs, the three settling runs, the 33 `bitblock_dc` runs
+(nominal and 10 mismatch samples at each corner), and the short benches last, on eight
+workers beside the one worker of `signoff/bitblock.toml`. Each `adc_dc` run starts three
+ngspice processes, so the machine is oversubscribed while they run. The planted faults run
+after the rest.
 
-Each change below was checked at every corner on the extracted core in `signoff sim`, on a
-machine shared with other runs:
+A run's cost is close to the clock periods it simulates times the transistors in its deck,
+and the time points go to the clock edges. This change cut both where no figure moved.
 
-| Bench | Change | Result | Run time a corner |
-|---|---|---|---|
-| adc_dc | the eight inputs in two decks of four side by side, the model's block simulations beside them, and the `model` bench dropped | at typical the same eight codes (32, 381, 385, 473, 638, 642, 836, 991) and worst error (0.715 LSB) as the single deck, and at slow_cold and fast_hot the same worst error (0.715 LSB) as the last whole check | 19.2 to 6.7 minutes at typical, 16 CPU-minutes |
-| wakeup | the first conversion compared with the second instead of the third, active power over the second, 28 us instead of 38 us | with the old deck the three conversions gave code 836 at every corner, and the second and third 157.552 and 157.550 uW at typical, 101.655 and 101.653 uW at slow_cold, 249.680 and 249.677 uW at fast_hot | 10 us less to simulate, 6.2 minutes before |
-| bitblock_settle | step limit 2 ns to 10 ns | settling error 0.000302 to 0.000168 % at typical, 0.000570 to 0.000604 % at slow_cold, 0.01515 to 0.01505 % at fast_hot | 12.8 to 10.6, 13.4 to 10.3 and 13.3 to 10.2 minutes |
+- The OTA and the bit block are simulated as signoff's own extraction with each group of
+  parallel fingers merged into one device with `m` (`scripts/merge_fingers.tcl`, `make
+  extracted`). Fingers merge where they share model, gate, bulk, the pair of drain and source
+  nets, width, length and every other parameter, and the merged device takes their mean
+  junction areas. The OTA goes from 169 to 57 devices and the bit block from 252 to 140, with
+  every capacitor of the extraction kept. The kit scales each device's mismatch with
+  1/sqrt(m w l), so a merged device keeps the mismatch of its drawn area.
+- `bitblock_dc` samples each input for one period instead of two, as the converter's first
+  conversion does, and simulates 19.5 clock periods instead of 23.5. It keeps the six periods
+  of the wake-up before its first sample.
+- `bitblock_settle` in `signoff/demica.toml` samples for one period and then two, as the
+  converter's first two conversions after READY do, and ends at the last measurement, 12.5
+  periods in each of its two runs instead of 16.
+- `pd_current` simulates 4 us instead of 10 us and averages over the last 2 us as before.
+  In a copy of the old deck that printed the AVDD current over each 1.67 us window, it held
+  within 0.1 % from 0.8 us on at each corner.
 
-The earlier changes, from before this one, were checked the same way:
+Each change was run at every corner on the core extracted, with the OTA's new power-down cut
+(`signoff sim`, on a machine shared with other runs). The figures before come from the decks
+and netlist of the last whole check, those after from this change.
 
-| Bench | Change | Result | Run time a corner |
-|---|---|---|---|
-| adc_dc | step limit 2 ns to 10 ns, at reltol 1e-3 | same eight codes | 18.8 to 14.8 minutes |
-| wakeup | reltol 1e-4 to 1e-3 and step limit 2 ns to 10 ns | READY and first code within 0.05 ns, same codes, power within 0.006 % | 13 to 6 minutes |
-| bitblock_dc | 24 clock periods instead of 32, step limit 2 ns to 10 ns | slope error 0.0449 to 0.0452 % at typical, 0.0230 to 0.0232 % at slow_cold, 0.0337 to 0.0339 % at fast_hot | 5 to 3.3 minutes |
+| Bench | Change | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| bitblock_dc | netlist, signoff's own extraction to fingers merged, new deck | 0.038212 to 0.038174 % | 0.049206 to 0.049206 % | 0.041679 to 0.041679 % |
+| bitblock_dc | the whole change, old deck on signoff's extraction to new deck on the merged one | 0.037799 to 0.038174 % | 0.049644 to 0.049206 % | 0.042566 to 0.041679 % |
+| bitblock_dc | worst of 10 mismatch samples, signoff's extraction to merged, new deck | 0.0754 to 0.0737 % | | |
+| bitblock_settle | the whole change | 0.00027 to 0.00040 % | 0.00037 to 0.00044 % | 0.01243 to 0.01232 % |
+| bitblock_settle, bit block alone | netlist | 0.000168 to 0.000168 % | 0.000050 to 0.000050 % | 0.01218 to 0.01205 % |
+| pd_current | the whole change | 0.010142 to 0.010141 uA | 0.00075149 to 0.00075176 uA | 0.18307 to 0.18307 uA |
 
-The shorter `bitblock_dc` deck keeps the first measurement where it was and drops the
-zero-input measurement and the cycles that nothing measured. Its residue at zero input now
-comes from the line through the two opposite inputs. `adc_dc` went to reltol 1e-3 earlier,
-after the same eight codes as 1e-4 on the schematic at every corner (1589 s and 945 s at
-typical). At 1e-3 `bitblock_dc` moved the slope error by up to 0.0023 points, so it keeps
-1e-4.
+The slope error moved by at most 0.0009 points, inside the 0.0013 points that
+`bitblock_dc` itself scatters by, and the settling error by at most 0.00014 points. Under
+mismatch the two netlists draw differently, since signoff's extraction draws each finger and
+the merged one each device, so their samples are not the same circuits. Their worst of ten
+seeds at typical was 0.0754 % and 0.0737 %, with a spread (one sigma) of the slope error of
+0.016 and 0.021 points. `adc_dc` and `wakeup` keep their decks and take the merged netlist.
 
-A bit block driven by PWL switch lines in place of the clock generator was also tried for
-`bitblock_dc`, with the bias, ladder and comparators of the core, the decode of
-`doc/core.rst` and the clock generator's edge times (`scripts/switch_lines.tcl`). It ran in
-about half the time, but the slope follows the shape of the line edges and not only their
-times (for pair B those of `b_tv` and `b_tv_b`, which end its sample), and only the
-recorded waveforms of the clock generator gave its slope again, in as long a run (Design
-failures, "Switch lines from PWL sources moved the residue slope"). So the converter's
-slope rows keep the transistor clock generator. The drawn core's own settling bench uses
-those lines, since there the settling error is the same as inside the core.
+The CPU time of each bench was not read in the whole run. At typical on a lightly loaded
+machine one `bitblock_dc` run took 276 CPU-seconds with the old deck on signoff's extraction,
+227 on the merged netlist and 195 with one-period samples as well (before the OTA's new cut),
+and a `pd_current` run about 160 CPU-seconds for 10 us and 50 for 4 us.
+
+We also tried, at typical, and left out:
+
+- the comparators held in reset in the slope deck, which moved the slope error from 0.0754 %
+  to 0.0724 % (their strobe kick is part of the residue) and ran no faster;
+- ngspice's KLU solver, the trapezoidal rule, a relative tolerance of 2e-4 and a 20 ns step
+  limit in the slope deck, which moved no slope by more than 0.0009 points but stopped some
+  mismatch runs with a time step too small (Design failures, "Slope deck stopped at the fifth
+  clock edge");
+- a larger Newton iteration limit, which gave the same time points, since the rejected
+  points are those that fail the truncation error, not Newton.
 
 ## Using the macro
 
@@ -164,11 +188,13 @@ in power-down was 0.179 uA at ff and 70 C, and 0.146 uA with the two swapped, ag
 (`pd_current` in the R5 runs of `make review`, core extracted). The DVDD current, which no row
 limits, was 0.756 uA and 1.024 uA in those runs. At fast_hot the table's 0.179 uA of AVDD is
 higher than the 0.152 uA from before the shifter, mostly the gate leakage of the PD
-pull-downs, which now comes from AVDD through the shifter. Conversion
-with the supplies apart has not been run.
+pull-downs, which now comes from AVDD through the shifter. With the supplies apart the
+converter also converted its eight inputs at ff and 70 C, AVDD at 1.32 V and DVDD at 1.08 V
+and the other way round, to the same codes as at typical, 0.343 LSB from the endpoint line
+at worst (`adc_dc_avdd_high` and `adc_dc_dvdd_high` of `make review`, core extracted).
 
 No phase stores the OTA offset, so it appears at the input. In the typical `bitblock_dc`
-mismatch run of the last `make check` the residue at zero input spread over 1.55 mV (one
+mismatch run of the last `make check` the residue at zero input spread over 3.19 mV (one
 sigma, 10 seeds).
 
 ## Running
@@ -187,9 +213,10 @@ command, which judges every row against the specification. The last line of
 | `make check` | the test command: build, the project's own tests, `signoff run` on `signoff/demica.toml` and `signoff/bitblock.toml` side by side, then the pending list |
 | `make test` | the tests of the Tcl measurement scripts alone |
 | `make layout` | the drawn core, `build/layout/ota.gds` and `build/layout/bitblock.gds` |
+| `make extracted` | signoff's extraction of the drawn core with parallel fingers merged, `build/merged/ota.spice` and `build/merged/bitblock.spice`, which both configurations simulate |
 | `make plots` | the layout pictures in `doc/` |
 | `make datasheet` | the datasheet's OTA loop, wake-up and residue pictures, from typical runs outside sign-off |
 | `make lines` | the switch lines of the bit block's own settling bench, from `scripts/switch_lines.tcl` |
-| `make crossings`, `make review` | benches outside sign-off at the crossings of the ranges and for the plan review |
+| `make crossings`, `make review` | benches outside sign-off at the crossings of the ranges and for the plan review; `REVIEW_JOBS` names single review jobs |
 
-The last whole `make check` took 96 minutes on 8 cores, and an `adc_dc` run 32 to 33 minutes in it.
+The last whole `make check` took 38.2 minutes and 249 CPU-minutes on 8 cores.
