@@ -30,7 +30,7 @@ build/layout/bitblock.gds: layout/core.tcl layout/ota.tcl layout/bitblock.tcl
 	@test -s $@ -a -s $(@D)/ota.gds || { echo "Magic wrote no layout"; tail -20 $(@D)/core.log; exit 1; }
 
 # The drawn cells as signoff extracts them, with parallel fingers merged into one device each,
-# which is the netlist that signoff/demica.toml simulates
+# which is the netlist that both configurations simulate
 extracted: build/merged/ota.spice build/merged/bitblock.spice
 
 build/merged/%.spice: build/layout/bitblock.gds scripts/merge_fingers.tcl

@@ -1,12 +1,5 @@
 # Parallel MOS fingers of an extracted netlist as one device with m
-#
 # usage: tclsh scripts/merge_fingers.tcl EXTRACTED MERGED
-#
-# Fingers merge when they share model, gate, bulk, the pair of drain and source nets, w, l
-# and every other parameter. The merged device keeps the first finger's name and terminal
-# order and takes the mean junction areas and perimeters, each finger's drain and source
-# counted on the first finger's sides. The kit scales mismatch with 1/sqrt(m*l*w), so the
-# merged device keeps the mismatch of its drawn area. Every other line is copied unchanged.
 
 namespace eval merge {
     variable models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
@@ -56,6 +49,8 @@ proc merge::device {line} {
     return [list {*}[lrange $words 0 5] $parameters]
 }
 
+# Fingers share model, gate, bulk, the pair of drain and source nets and every parameter
+# but the junctions
 proc merge::key {device} {
     variable junctions
     lassign $device name drain gate source bulk model parameters
@@ -68,6 +63,9 @@ proc merge::key {device} {
     return [list $model $gate $bulk [lsort [list $drain $source]] $fixed]
 }
 
+# The merged device keeps the first finger's name and terminal order and takes the mean
+# junctions, each finger's drain and source counted on the first finger's sides. The kit
+# scales mismatch with 1/sqrt(m*l*w), so it keeps the mismatch of the drawn area.
 proc merge::format_device {fingers} {
     variable junctions
     lassign [lindex $fingers 0] name drain gate source bulk model parameters

@@ -137,9 +137,9 @@ and netlist of the last whole check, those after from this change.
 
 | Bench | Change | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| bitblock_dc | netlist, signoff's own extraction to fingers merged, new deck | 0.038212 to 0.038174 % | 0.049206 to 0.049206 % | 0.041679 to 0.041679 % |
-| bitblock_dc | the whole change, old deck on signoff's extraction to new deck on the merged one | 0.037799 to 0.038174 % | 0.049644 to 0.049206 % | 0.042566 to 0.041679 % |
-| bitblock_dc | worst of 10 mismatch samples, signoff's extraction to merged, new deck | 0.0754 to 0.0737 % | | |
+| bitblock_dc | netlist, signoff's own extraction to fingers merged, new deck at a relative tolerance of 2e-4 and a 20 ns step limit | 0.038212 to 0.038174 % | 0.049206 to 0.049206 % | 0.041679 to 0.041679 % |
+| bitblock_dc | the whole change, old deck on signoff's extraction to new deck on the merged one | 0.037799 to 0.037412 % | 0.049644 to 0.049431 % | 0.042566 to 0.041678 % |
+| bitblock_dc | worst of 10 mismatch samples, signoff's extraction to merged, new deck at 2e-4 and 20 ns | 0.0754 to 0.0737 % | | |
 | bitblock_settle | the whole change | 0.00027 to 0.00040 % | 0.00037 to 0.00044 % | 0.01243 to 0.01232 % |
 | bitblock_settle, bit block alone | netlist | 0.000168 to 0.000168 % | 0.000050 to 0.000050 % | 0.01218 to 0.01205 % |
 | pd_current | the whole change | 0.010142 to 0.010141 uA | 0.00075149 to 0.00075176 uA | 0.18307 to 0.18307 uA |
