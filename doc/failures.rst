@@ -404,3 +404,12 @@ model_noise_error_lsb     0 LSB        0.838 LSB    0 LSB
 Both are from ``adc_dc`` in the last whole check. At slow_cold the noise
 draw moved the model's code at 0.375 V from 993 to 992, a code edge, and
 the endpoint line with it.
+
+Layout fault refused by its own build
+-------------------------------------
+
+Once ``signoff/bitblock.toml`` simulated the merged extraction, its layout
+fault was built with ``make layout extracted``. signoff's extraction refuses a
+layout that does not match its schematic, so the build itself stopped on the
+crossed outputs and the fault counted as not caught. The fault is built with
+``make layout`` again, and LVS reads the crossed layout itself.
