@@ -72,6 +72,15 @@ proc converter::start {name deck} {
     set folder [file join [environment SIGNOFF_DIR] $name]
     file mkdir $folder
     write_spiceinit $folder
+
+    # ngspice lowercases the sim_args of a .model line, so the sequencer image is copied into
+    # the run folder and named there without the project's path, which may hold capitals.
+    global root
+    set image [file join $root build sequencer.vvp]
+    if {[string first $image $deck] >= 0} {
+        file copy -force $image [file join $folder sequencer.vvp]
+        set deck [string map [list $image ./sequencer.vvp] $deck]
+    }
     write_file [file join $folder run.sp] $deck
     set ::env(SPICE_USERINIT_DIR) $folder
     set channel [open "|sh -c {cd '$folder' && exec ngspice -b run.sp >run.log 2>&1}" r]

@@ -413,3 +413,14 @@ fault was built with ``make layout extracted``. signoff's extraction refuses a
 layout that does not match its schematic, so the build itself stopped on the
 crossed outputs and the fault counted as not caught. The fault is built with
 ``make layout`` again, and LVS reads the crossed layout itself.
+
+Converter deck lost its sequencer in a path with capitals
+---------------------------------------------------------
+
+A whole check from a clone in a folder whose name held capitals gave code 0
+for every input of ``adc_dc`` at typical, and its line delay deck never saw
+``run`` rise at the other corners. ngspice lowercases the ``sim_args`` of a
+``.model`` line, so Icarus was handed a path that does not exist and the
+sequencer ran with no inputs or outputs. Decks that signoff writes itself
+name the image inside the run folder and were not touched. ``adc_dc`` now
+copies ``build/sequencer.vvp`` into each run folder and names it there.
