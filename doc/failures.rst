@@ -379,9 +379,13 @@ without KLU (slow_cold sample 10 and fast_hot sample 2). With KLU every run
 also warned of a singular matrix at the OTA's nulling resistor
 (``x1_comp_n``), which the default solver never did.
 
-The slope deck keeps Gear, the default solver, 1e-4 and a 10 ns step
-limit, the settings with which it has run every check so far, and is
-shortened by the periods it simulates alone (README, Sign-off time).
+The slope deck keeps Gear, 1e-4 and a 10 ns step limit, and is shortened
+by the periods it simulates (README, Sign-off time). It takes KLU alone,
+which ran all 11 typical runs and the two runs above to their end, with
+no slope error moved by more than 0.00016 points. KLU warns once a run of
+a singular matrix before the operating point, at a node that changes from
+run to run (a PSP noise node, a ladder node or ``x1_comp_n``), and gmin
+stepping then finds the operating point.
 
 Model held to a noiseless transient with noise
 ----------------------------------------------

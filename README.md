@@ -31,7 +31,7 @@ specification's ranges in `doc/crossings.rst`, and the design faults met so far 
 ## Results
 
 Every figure below comes from the last `make check`, run by `.ci/run` on a clean clone of
-commit a995a7b with an empty HOME, in 38.2 minutes and 249 CPU-minutes on 8 cores. The OTA
+commit a870987 with an empty HOME, in 38.0 minutes and 249 CPU-minutes on 8 cores. The OTA
 and the bit block are simulated as signoff's own extraction (capacitance only) with their
 parallel fingers merged (`make extracted`), and the bias, ladder, comparators, level shifter
 and clock generator as their xschem schematics with estimated wire loads. The model rows come
@@ -96,13 +96,13 @@ of the converter with the supplies apart met their rows too (`doc/design_review.
 
 ## Sign-off time
 
-The last whole `.ci/run`, on a clean clone of commit a995a7b with `../shared` beside it, an
-empty HOME and nothing else running, was green in 38.2 minutes with 249 CPU-minutes of user
+The last whole `.ci/run`, on a clean clone of commit a870987 with `../shared` beside it, an
+empty HOME and nothing else running, was green in 38.0 minutes with 249 CPU-minutes of user
 time on 8 cores (from `time`), against the specification's 30 minutes and the 200
 CPU-minutes that the four cells drawn next need. Both configurations ended in SIGNOFF PASS.
-The runs of `signoff/demica.toml` took 31.4 minutes and its four faults 6.6 minutes after
-them. The last whole run before this change took 52.4 minutes and 315 CPU-minutes, so the
-time fell by 27 % and the CPU time by 21 %, and `ci_time` stays in `signoff/pending`.
+The runs of `signoff/demica.toml` took 30.7 minutes and its four faults 7.1 minutes after
+them. The last whole run before the changes below took 52.4 minutes and 315 CPU-minutes, so
+the time fell by 27 % and the CPU time by 21 %, and `ci_time` stays in `signoff/pending`.
 
 `signoff run` starts the runs in the order of the locked rows, longest first: the three
 `adc_dc` runs, the three `wakeup` runs, the three settling runs, the 33 `bitblock_dc` runs
@@ -110,6 +110,24 @@ time fell by 27 % and the CPU time by 21 %, and `ci_time` stays in `signoff/pend
 workers beside the one worker of `signoff/bitblock.toml`. Each `adc_dc` run starts three
 ngspice processes, so the machine is oversubscribed while they run. The planted faults run
 after the rest.
+
+Each bench was run at typical with `signoff sim` on the same commit, beside at most four
+other ngspice processes, and timed with `time`. For `bitblock_dc` we ran the deck that
+signoff wrote in the whole run in plain ngspice. In the whole run eight or more
+processes share the cache, and a `bitblock_dc` run took 200 to 230 seconds there against
+167 seconds alone.
+
+| Runs | Count | CPU-minutes each, alone | CPU-minutes in all, alone |
+|---|---|---|---|
+| `bitblock_dc`, nominal and mismatch | 33 | 2.8 | 92 |
+| `adc_dc`, a corner (conversion decks 9.3 and 9.4, `bitblock_steps` 4.8, the rest 2.9) | 3 | 26.4 | 79 |
+| `wakeup` | 3 | 4.9 | 15 |
+| `bitblock_settle` | 3 | 4.4 | 13 |
+| `pd_current` | 3 | 1.0 | 3 |
+
+The slope runs are still the largest share, and they also set the tail. signoff gives each
+planted fault two workers, so the capacitor fault's three `bitblock_dc` runs went in two
+rounds and took 413 of the 424 seconds of the faults.
 
 A run's cost is close to the clock periods it simulates times the transistors in its deck,
 and the time points go to the clock edges. This change cut both where no figure moved.
@@ -167,6 +185,51 @@ We also tried, at typical, and left out:
 - a larger Newton iteration limit, which gave the same time points, since the rejected
   points are those that fail the truncation error, not Newton.
 
+In the typical slope run 82 % of the 10,718 accepted time points fall in the 21 ns after a
+clock edge, with a median step of 39 ps, and device evaluation takes 131 of its 166 seconds.
+We then tried, on that deck in plain ngspice, and left out:
+
+- the sample schedule 3 and 6 periods later, which gave 0.0379 % and 0.0380 % against
+  0.0374 %, so the present deck stands 0.0005 points short of where the slope stops moving,
+  inside its scatter, and a later deck would cost more;
+- the two powered-down periods before PD falls dropped, which moved the slope error to
+  0.0358 %, beyond the scatter, so the state at PD's fall depends on the clocked periods
+  before it (we did not trace which nodes carry it);
+- the deck started at its operating point with PD low and its first sample one or two edges
+  later, which gave 0.0290 % and 0.0401 %, so the operating point is not the state that the
+  core keeps while it converts;
+- a charge tolerance (ngspice's chgtol) of 1e-13 instead of 1e-14, with the truncation
+  factor trtol at 14 instead of 7, which took 4,422 time points instead of 10,718 and gave
+  0.0376 % at typical and 0.0412 % against 0.0417 % at fast_hot, but 0.0394 % against
+  0.0494 % at slow_cold (1e-13 alone gave 0.0389 % at typical, 1e-12 gave 0.0544 %, and trtol
+  14 alone took 8,645 points for 0.0382 %);
+- a relative tolerance of 2e-4 with a 20 ns step limit on the slow_cold sample that stopped
+  before, which stopped again at 4.2657 us, where clock edge 5 begins, with a time step of
+  2.5e-20 s and ngspice naming the node `clk`.
+
+The slope deck now takes ngspice's KLU solver alone, with Gear, 1e-4 and 10 ns as before.
+KLU spends about 9 seconds of a run on factoring where the default solver spent 25, and
+with eight runs side by side a run took 164 to 202 seconds against 198 to 233 in the whole
+run. The figures before come from the whole run of commit a870987, those after from the same
+decks with KLU, in plain ngspice for the three corners and `signoff sim` for the ten typical
+samples.
+
+| Runs | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| nominal | 0.0374117 to 0.0374118 % | 0.049431 to 0.049456 % | 0.041678 to 0.041691 % |
+| worst of 10 mismatch samples | 0.073674 to 0.073649 % | | |
+| slow_cold sample 7, sample 10 and fast_hot sample 2 | | 0.08431 to 0.08424 %, 0.06573 to 0.06574 % | 0.035766 to 0.035766 % |
+
+No slope error moved by more than 0.00016 points, and every run ended, the slow_cold sample
+10 and fast_hot sample 2 among them, which had stopped at 2e-4 and 20 ns.
+
+`bitblock_settle` with KLU gave the same settling error at slow_cold and fast_hot and
+0.000369 % against 0.000403 % at typical, inside that deck's scatter, and keeps the default
+solver, since its three runs would save about a minute in all.
+The two conversion decks and `bitblock_steps` of `adc_dc` with KLU took 26.5 CPU-minutes at
+typical, beside eight other processes, against 26.4 without it beside four, so they keep
+the default solver too.
+
 ## Using the macro
 
 | Pin | Direction | Use |
@@ -219,4 +282,4 @@ command, which judges every row against the specification. The last line of
 | `make lines` | the switch lines of the bit block's own settling bench, from `scripts/switch_lines.tcl` |
 | `make crossings`, `make review` | benches outside sign-off at the crossings of the ranges and for the plan review; `REVIEW_JOBS` names single review jobs |
 
-The last whole `make check` took 38.2 minutes and 249 CPU-minutes on 8 cores.
+The last whole `make check` took 38.0 minutes and 249 CPU-minutes on 8 cores (commit a870987).
