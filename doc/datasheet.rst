@@ -93,10 +93,10 @@ twelve edges later.
 PD is the only reset, so the host holds it high while either supply ramps.
 AVDD and DVDD may come from separate regulators. PD reaches the analog cells
 through one level shifter on AVDD, which draws only leakage in either state.
-At ff and 70 C the AVDD current in power-down was 0.179 uA with AVDD at 1.32 V
-and DVDD at 1.08 V, and 0.146 uA the other way round, with 0.756 uA and
-1.024 uA of DVDD (``pd_current`` in the R5 runs of ``make review``, core
-extracted). The shifter delays PD by at most 1.3 ns (``level_shifter``,
+At ff and 70 C the AVDD current in power-down was 0.182 uA with AVDD at 1.32 V
+and DVDD at 1.08 V, and 0.150 uA the other way round, with 0.773 uA and
+1.047 uA of DVDD (``pd_current`` in the R5 runs of ``make review`` on commit
+b126096, core extracted). The shifter delays PD by at most 1.3 ns (``level_shifter``,
 schematic), and with it ``wakeup`` at slow_cold gave READY at 3.34 us, the
 first code at 13.34 us and a first conversion 0 LSB from a settled one
 (``signoff sim``, core extracted). With the supplies apart at ff and 70 C the converter gave
@@ -186,9 +186,9 @@ Each picture is written by the make target that it names.
 
 OTA loop gain and phase at typical in both feedback configurations of the bit
 block, as ``ota_ac`` computes them from its Tian injections (``make datasheet``,
-``signoff sim`` at typical, OTA extracted). The crossovers are at 6.4 MHz in the gain-2 cycle and
-12.6 MHz in cycle 1 in the last check before the OTA's power-down cut was widened. In the
-last check the worse loop has 79.9 degrees of phase margin.
+``signoff sim`` at typical, OTA extracted). In the last check the crossovers are at 6.5 MHz
+in the gain-2 cycle and 13.1 MHz in cycle 1, and the worse loop has 79.9 degrees of phase
+margin.
 
 .. image:: residue_transfer.png
 

@@ -31,7 +31,7 @@ specification's ranges in `doc/crossings.rst`, and the design faults met so far 
 ## Results
 
 Every figure below comes from the last `make check`, run by `.ci/run` on a clean clone of
-commit a870987 with an empty HOME, in 38.0 minutes and 249 CPU-minutes on 8 cores. The OTA
+commit b126096 with an empty HOME, in 42.3 minutes and 281 CPU-minutes on 8 cores. The OTA
 and the bit block are simulated as signoff's own extraction (capacitance only) with their
 parallel fingers merged (`make extracted`), and the bias, ladder, comparators, level shifter
 and clock generator as their xschem schematics with estimated wire loads. The model rows come
@@ -96,13 +96,18 @@ of the converter with the supplies apart met their rows too (`doc/design_review.
 
 ## Sign-off time
 
-The last whole `.ci/run`, on a clean clone of commit a870987 with `../shared` beside it, an
-empty HOME and nothing else running, was green in 38.0 minutes with 249 CPU-minutes of user
-time on 8 cores (from `time`), against the specification's 30 minutes and the 200
-CPU-minutes that the four cells drawn next need. Both configurations ended in SIGNOFF PASS.
-The runs of `signoff/demica.toml` took 30.7 minutes and its four faults 7.1 minutes after
-them. The last whole run before the changes below took 52.4 minutes and 315 CPU-minutes, so
-the time fell by 27 % and the CPU time by 21 %, and `ci_time` stays in `signoff/pending`.
+The last whole `.ci/run`, on a clean clone of commit b126096 with `../shared` beside it, an
+empty HOME and nothing else running, was green in 42.3 minutes with 281 CPU-minutes of user
+time on 8 cores (from `time`). Both configurations ended in SIGNOFF PASS and all four faults
+were caught. The runs of `signoff/demica.toml` took 35.3 minutes and its faults 6.7 minutes
+after them. The machine was slower in that run than in the one before it, since decks that
+had not changed took 30 to 50 % longer: the conversion decks of `adc_dc` 1,251 to 1,329
+seconds against 960 to 997, and the settling runs of `signoff/bitblock.toml` 469 seconds
+against 326. The best whole run so far was on a clean clone of commit a870987, in 38.0
+minutes and 249 CPU-minutes, with the runs of `signoff/demica.toml` in 30.7 minutes and the
+faults in 7.1. Both miss the specification's 30 minutes and the 200 CPU-minutes that the
+four cells drawn next need, so `ci_time` stays in `signoff/pending`. The first whole run of
+this work, on commit 0339307, took 52.4 minutes and 315 CPU-minutes.
 
 `signoff run` starts the runs in the order of the locked rows, longest first: the three
 `adc_dc` runs, the three `wakeup` runs, the three settling runs, the 33 `bitblock_dc` runs
@@ -111,11 +116,11 @@ workers beside the one worker of `signoff/bitblock.toml`. Each `adc_dc` run star
 ngspice processes, so the machine is oversubscribed while they run. The planted faults run
 after the rest.
 
-Each bench was run at typical with `signoff sim` on the same commit, beside at most four
+Each bench was run at typical with `signoff sim` on commit a870987, beside at most four
 other ngspice processes, and timed with `time`. For `bitblock_dc` we ran the deck that
-signoff wrote in the whole run in plain ngspice. In the whole run eight or more
-processes share the cache, and a `bitblock_dc` run took 200 to 230 seconds there against
-167 seconds alone.
+signoff wrote in the whole run of commit a870987 in plain ngspice. In that run eight or more
+processes shared the cache, and a `bitblock_dc` run took 200 to 230 seconds against 167
+seconds alone.
 
 | Runs | Count | CPU-minutes each, alone | CPU-minutes in all, alone |
 |---|---|---|---|
@@ -127,7 +132,7 @@ processes share the cache, and a `bitblock_dc` run took 200 to 230 seconds there
 
 The slope runs are still the largest share, and they also set the tail. signoff gives each
 planted fault two workers, so the capacitor fault's three `bitblock_dc` runs went in two
-rounds and took 413 of the 424 seconds of the faults.
+rounds and took 413 of the 424 seconds of the faults in the run of commit a870987.
 
 A run's cost is close to the clock periods it simulates times the transistors in its deck,
 and the time points go to the clock edges. This change cut both where no figure moved.
@@ -221,7 +226,9 @@ samples.
 | slow_cold sample 7, sample 10 and fast_hot sample 2 | | 0.08431 to 0.08424 %, 0.06573 to 0.06574 % | 0.035766 to 0.035766 % |
 
 No slope error moved by more than 0.00016 points, and every run ended, the slow_cold sample
-10 and fast_hot sample 2 among them, which had stopped at 2e-4 and 20 ns.
+10 and fast_hot sample 2 among them, which had stopped at 2e-4 and 20 ns. In the whole run of
+commit b126096 all 33 slope runs ended, each within 0.00016 points of the run of commit
+a870987, and the capacitor fault's runs took 390 seconds against 413, on the slower machine.
 
 `bitblock_settle` with KLU gave the same settling error at slow_cold and fast_hot and
 0.000369 % against 0.000403 % at typical, inside that deck's scatter, and keeps the default
@@ -247,11 +254,11 @@ The host must hold PD high while either supply ramps, because PD is the only res
 DVDD may come from separate regulators. PD reaches the analog cells through one level shifter
 on AVDD (Analog core, section PD level shifter), so no PMOS there keeps gate drive in
 power-down whichever supply is higher. With AVDD at 1.32 V and DVDD at 1.08 V the AVDD current
-in power-down was 0.179 uA at ff and 70 C, and 0.146 uA with the two swapped, against 1 uA
-(`pd_current` in the R5 runs of `make review`, core extracted). The DVDD current, which no row
-limits, was 0.756 uA and 1.024 uA in those runs. At fast_hot the table's 0.179 uA of AVDD is
-higher than the 0.152 uA from before the shifter, mostly the gate leakage of the PD
-pull-downs, which now comes from AVDD through the shifter. With the supplies apart the
+in power-down was 0.182 uA at ff and 70 C, and 0.150 uA with the two swapped, against 1 uA
+(`pd_current` in the R5 runs of `make review` on commit b126096, core extracted). The DVDD
+current, which no row limits, was 0.773 uA and 1.047 uA in those runs. At fast_hot the
+table's 0.183 uA of AVDD is higher than the 0.152 uA from before the shifter, mostly the
+gate leakage of the PD pull-downs, which now comes from AVDD through the shifter. With the supplies apart the
 converter also converted its eight inputs at ff and 70 C, AVDD at 1.32 V and DVDD at 1.08 V
 and the other way round, to the same codes as at typical, 0.343 LSB from the endpoint line
 at worst (`adc_dc_avdd_high` and `adc_dc_dvdd_high` of `make review`, core extracted).
@@ -282,4 +289,5 @@ command, which judges every row against the specification. The last line of
 | `make lines` | the switch lines of the bit block's own settling bench, from `scripts/switch_lines.tcl` |
 | `make crossings`, `make review` | benches outside sign-off at the crossings of the ranges and for the plan review; `REVIEW_JOBS` names single review jobs |
 
-The last whole `make check` took 38.0 minutes and 249 CPU-minutes on 8 cores (commit a870987).
+The last whole `make check` took 42.3 minutes and 281 CPU-minutes on 8 cores (commit
+b126096), on a slower machine than the 38.0 minutes and 249 CPU-minutes of commit a870987.
