@@ -6,8 +6,8 @@ DEMICA bit block residue slope and offset at one corner
 
 .include "$ROOT/spice/adc_analog.spice"
 
-* KLU in place of the default solver needs a third of its factor time. The slope errors
-* stayed within 0.0002 points at each corner and on 13 mismatch samples.
+* KLU needs a third of the default solver's factor time and moves no slope error by
+* 0.0002 points (README, Sign-off time)
 .option klu
 
 .param tclk=833.333n t0=100n

@@ -96,8 +96,8 @@ through one level shifter on AVDD, which draws only leakage in either state.
 At ff and 70 C the AVDD current in power-down was 0.182 uA with AVDD at 1.32 V
 and DVDD at 1.08 V, and 0.150 uA the other way round, with 0.773 uA and
 1.047 uA of DVDD (``pd_current`` in the R5 runs of ``make review`` on commit
-b126096, core extracted). The shifter delays PD by at most 1.3 ns (``level_shifter``,
-schematic), and with it ``wakeup`` at slow_cold gave READY at 3.34 us, the
+b126096, core extracted). The shifter delays PD by at most 1.3 ns
+(``level_shifter``, schematic), and with it ``wakeup`` at slow_cold gave READY at 3.34 us, the
 first code at 13.34 us and a first conversion 0 LSB from a settled one
 (``signoff sim``, core extracted). With the supplies apart at ff and 70 C the converter gave
 the same eight codes as at typical (R5 runs of ``make review``, core extracted).

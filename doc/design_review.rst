@@ -117,9 +117,9 @@ extracted.
        AVDD high and 0.146 uA with DVDD high, both under 1 uA, and 0.756 uA
        and 1.024 uA of DVDD. With the OTA's power-down cut widened to 36 um
        they gave 0.182 uA and 0.150 uA of AVDD and 0.773 uA and 1.047 uA
-       of DVDD (``make review`` on commit b126096). ``make review`` also runs the shifter's own
-       bench at ss and 0 C with either supply at 1.32 V. The whole
-       converter then converted its eight inputs at ff and 70 C with the
+       of DVDD (``make review`` on commit b126096). ``make review`` also
+       runs the shifter's own bench at ss and 0 C with either supply at
+       1.32 V. The whole converter then converted its eight inputs at ff and 70 C with the
        supplies apart (``adc_dc_avdd_high`` and ``adc_dc_dvdd_high``,
        ``make review`` with the drawn core extracted and merged). With AVDD
        at 1.32 V and DVDD at 1.08 V, and with the two swapped, both gave

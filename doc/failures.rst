@@ -381,12 +381,10 @@ also warned of a singular matrix at the OTA's nulling resistor
 
 The slope deck keeps Gear, 1e-4 and a 10 ns step limit, and is shortened
 by the periods it simulates (README, Sign-off time). It takes KLU alone,
-which ran all 11 typical runs and the two runs above to their end, and
-then all 33 runs of a whole check, with no slope error moved by more than
-0.00016 points. KLU warns once a run of
-a singular matrix before the operating point, at a node that changes from
-run to run (a PSP noise node, a ladder node or ``x1_comp_n``), and gmin
-stepping then finds the operating point.
+which ran the two runs above and all 33 runs of a whole check to their
+end, moving no slope error by more than 0.00016 points. The singular
+matrix that KLU reports comes once a run, before the operating point, at
+a node that changes from run to run, and gmin stepping then solves it.
 
 Model held to a noiseless transient with noise
 ----------------------------------------------
