@@ -220,3 +220,14 @@ extracted.
        between edges, and found no failure. A PD release inside the first
        wake flop's recovery time could still count its edge late, which no
        RTL simulation shows, and then READY would come near 4.17 us.
+
+Review of the fast mode
+-----------------------
+
+The review of the 400 kS/s mode found five faults, F1 to F5: pair B has no
+hop gates, each OTA sits in open loop in its off half clock, both OTAs need
+fast-window sizing with the slew included, the decision needs a done signal
+before the other block's sub-DAC and the own pair's release, and the second
+block lengthens every deck. None is built yet, since the mode itself is not,
+and each stands in ``signoff/pending`` under ``fast_mode_f1_hop_gates`` to
+``fast_mode_f5_sign_off_time`` until its cell and test exist.
