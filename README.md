@@ -31,7 +31,7 @@ specification's ranges in `doc/crossings.rst`, and the design faults met so far 
 ## Results
 
 Every figure below comes from the last `make check`, run by `.ci/run` on a clean clone of
-commit b126096 with an empty HOME, in 42.3 minutes and 281 CPU-minutes on 8 cores. The OTA
+commit b9b29aa, in 38.0 minutes and 248 CPU-minutes on 8 cores. The OTA
 and the bit block are simulated as signoff's own extraction (capacitance only) with their
 parallel fingers merged (`make extracted`), and the bias, ladder, comparators, level shifter
 and clock generator as their xschem schematics with estimated wire loads. The model rows come
@@ -96,16 +96,17 @@ of the converter with the supplies apart met their rows too (`doc/design_review.
 
 ## Sign-off time
 
-The last whole `.ci/run`, on a clean clone of commit b126096 with `../shared` beside it, an
-empty HOME and nothing else running, was green in 42.3 minutes with 281 CPU-minutes of user
-time on 8 cores (from `time`). Both configurations ended in SIGNOFF PASS and all four faults
-were caught. The runs of `signoff/demica.toml` took 35.3 minutes and its faults 6.7 minutes
-after them. The machine was slower in that run than in the one before it, since decks that
-had not changed took 30 to 50 % longer: the conversion decks of `adc_dc` 1,251 to 1,329
+The last whole `.ci/run`, on a clean clone of commit b9b29aa with `../shared` beside it and
+nothing else running, was green in 38.0 minutes with 248 CPU-minutes of user time on 8
+cores (from `time`). Both configurations ended in SIGNOFF PASS and all four faults were
+caught. The runs of `signoff/demica.toml` took 31.6 minutes and its faults 6.1 minutes
+after them. The run before it, on commit b126096 with the same decks, took 42.3 minutes and
+281 CPU-minutes. The machine was slower in that run than in the one on commit a870987,
+since decks that had not changed took 30 to 50 % longer: the conversion decks of `adc_dc` 1,251 to 1,329
 seconds against 960 to 997, and the settling runs of `signoff/bitblock.toml` 469 seconds
-against 326. The best whole run so far was on a clean clone of commit a870987, in 38.0
+against 326. The run on a clean clone of commit a870987 took 38.0
 minutes and 249 CPU-minutes, with the runs of `signoff/demica.toml` in 30.7 minutes and the
-faults in 7.1. Both miss the specification's 30 minutes and the 200 CPU-minutes that the
+faults in 7.1. All three miss the specification's 30 minutes and the 200 CPU-minutes that the
 four cells drawn next need, so `ci_time` stays in `signoff/pending`. The first whole run of
 this work, on commit 0339307, took 52.4 minutes and 315 CPU-minutes.
 
@@ -289,5 +290,5 @@ command, which judges every row against the specification. The last line of
 | `make lines` | the switch lines of the bit block's own settling bench, from `scripts/switch_lines.tcl` |
 | `make crossings`, `make review` | benches outside sign-off at the crossings of the ranges and for the plan review; `REVIEW_JOBS` names single review jobs |
 
-The last whole `make check` took 42.3 minutes and 281 CPU-minutes on 8 cores (commit
-b126096), on a slower machine than the 38.0 minutes and 249 CPU-minutes of commit a870987.
+The last whole `make check` took 38.0 minutes and 248 CPU-minutes on 8 cores (commit
+b9b29aa). The one on commit a870987 took 38.0 minutes and 249 CPU-minutes.
