@@ -21,26 +21,44 @@ build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $@.log; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "symbol missing in $*"; rm -f $@; exit 1; }
 
-layout: build/layout/bitblock.gds
+DRAWN := comparator ladder bias clockgen level_shifter
+
+layout: build/layout/bitblock.gds $(DRAWN:%=build/layout/%.gds)
 
 # Magic writes the generated device cells beside the GDS, so it runs in build/layout.
 build/layout/bitblock.gds: layout/core.tcl layout/ota.tcl layout/bitblock.tcl
 	@mkdir -p $(@D)
+	@rm -f $@ $(@D)/ota.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) >core.log 2>&1 </dev/null
 	@test -s $@ -a -s $(@D)/ota.gds || { echo "Magic wrote no layout"; tail -20 $(@D)/core.log; exit 1; }
 
+# Each of the other cells draws in a folder of its own, since Magic writes the generated
+# device cells into its working folder and two runs would share their names. Magic exits
+# 0 on a script error, so the old GDS is removed first and a missing one fails.
+$(DRAWN:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout/$*
+	@rm -f $@
+	cd build/layout/$* && DRAWN_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/draw.tcl) >draw.log 2>&1 </dev/null
+	@test -s $@ || { echo "Magic wrote no layout for $*"; tail -20 build/layout/$*/draw.log; exit 1; }
+
 # The drawn cells as signoff extracts them, with parallel fingers merged into one device each,
 # which is the netlist that both configurations simulate
-extracted: build/merged/ota.spice build/merged/bitblock.spice
+extracted: build/merged/ota.spice build/merged/bitblock.spice $(DRAWN:%=build/merged/%.spice)
 
 build/merged/%.spice: build/layout/bitblock.gds scripts/merge_fingers.tcl
 	signoff extract -D ota_extracted= -D bitblock_extracted= signoff/bitblock.toml $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
+
+# The other drawn cells, each through its own configuration
+$(DRAWN:%=build/merged/%.spice): build/merged/%.spice: build/layout/%.gds build/netlists/%.spice signoff/%.toml scripts/merge_fingers.tcl
+	signoff extract -D $*_extracted= signoff/$*.toml $*
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 # Layout pictures for the documents, committed with this target
 plots: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ota.gds doc/ota_layout.png 500
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/bitblock.gds doc/bitblock_layout.png 700
+	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png 600 || exit 1; done
 
 # Switch lines for the benches that drive the bit block without the clock generator,
 # committed with their generator
@@ -122,14 +140,17 @@ pending:
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
-# The drawn core's run is short, so it shares the machine with the long one and prints after it.
-# The long one takes all eight cores, since it has them to itself once the short one is done.
+# The drawn cells' own runs are short, so they go one after another beside the long one and
+# print after it. The long one takes all eight cores, since it has them to itself once they are done.
 check: netlists cosim layout extracted test
-	signoff run signoff/bitblock.toml -j 1 >build/bitblock.signoff.log 2>&1 & block=$$!; \
+	{ failed=0; for cell in bitblock $(DRAWN); do \
+	    signoff run signoff/$$cell.toml -j 1 >build/$$cell.signoff.log 2>&1 || failed=1; \
+	done; exit $$failed; } & cells=$$!; \
 	signoff run $(CONFIG) -j 8; status=$$?; \
-	wait $$block; block_status=$$?; cat build/bitblock.signoff.log; \
+	wait $$cells; cells_status=$$?; \
+	for cell in bitblock $(DRAWN); do cat build/$$cell.signoff.log; done; \
 	$(MAKE) --no-print-directory pending; \
-	test $$status = 0 -a $$block_status = 0
+	test $$status = 0 -a $$cells_status = 0
 
 clean:
 	rm -rf build

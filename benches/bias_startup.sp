@@ -8,16 +8,21 @@ Rpd pd_source pd 100
 Vvcm vcm_source 0 0.6
 Rvcm vcm_source vcm 100
 
-* reference current taken at the bias cell's own supply pin
+* reference current taken at the bias cell's own supply pin, with the estimated loads of the
+* bias wires as spice/adc_analog.spice has them
 Vmeter avdd avdd_bias 0
 XB avdd_bias 0 pd vbn vbp bias
 XO avdd 0 pd vbn vbp vcm 0 dvdd 0 dvdd vcm vcm out_p out_n ota
+XCWN vbn 0 cparasitic C=10f
+XCWP vbp avdd cparasitic C=10f
 
 * the same with PD low while the supplies ramp
 Vmeter2 avdd avdd_bias2 0
 Rpd2 0 pd_low 100
 XB2 avdd_bias2 0 pd_low vbn2 vbp2 bias
 XO2 avdd 0 pd_low vbn2 vbp2 vcm 0 dvdd 0 dvdd vcm vcm out2_p out2_n ota
+XCWN2 vbn2 0 cparasitic C=10f
+XCWP2 vbp2 avdd cparasitic C=10f
 
 .control
 set num_threads=1

@@ -30,6 +30,8 @@ xln4 load4 pd_avdd 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 xlp5 load5 pd_avdd avdd_load avdd_load sg13_lv_pmos w=0.3u l=0.13u ng=1
 xln5 load5 pd_avdd 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 xlpd 0 pd_avdd 0 0 sg13_lv_nmos w=4.2u l=1u ng=14
+* the estimated wire to every AVDD cell, as in spice/adc_analog.spice
+xcw pd_avdd 0 cparasitic C=30f
 
 .save v(avdd) v(dvdd) v(pd) v(pd_avdd) v(avdd_late) v(pd_avdd_late) i(vavdd) i(vdvdd)
 
@@ -49,6 +51,18 @@ echo "avdd_first_no_dvdd_out_v = $&out_no_dvdd"
 echo "avdd_first_out_v = $&out_both"
 echo "dvdd_first_out_v = $&out_late_both"
 echo "dvdd_first_ramp_gap_mv = $&late_ramp_gap_mv"
+
+* the lowest of the three PD-high outputs as a share of AVDD
+meas tran avdd_full find v(avdd) at=5.9u
+let parked = out_no_dvdd
+if out_both < parked
+  let parked = out_both
+end
+if out_late_both < parked
+  let parked = out_late_both
+end
+let parked_share = parked / avdd_full
+echo "pd_high_out_share = $&parked_share"
 
 * output with PD low
 meas tran out_run max v(pd_avdd) from=6.5u to=7u

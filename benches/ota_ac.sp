@@ -27,6 +27,8 @@ Rph2b ph2b_source ph2_b 100
 * gain-2 configuration, beta about 0.45
 XB1 avdd 0 pd vbn1 vbp1 bias
 XO1 avdd 0 pd vbn1 vbp1 vcm ph1 ph1_b ph2 ph2_b in1p in1n out1p out1n ota
+XCWN1 vbn1 0 cparasitic C=10f
+XCWP1 vbp1 avdd cparasitic C=10f
 Vinj1p in1p top1n dc 0 ac 0
 Vinj1n in1n top1p dc 0 ac 0
 Iinj1p 0 in1p dc 0 ac 0
@@ -57,6 +59,8 @@ Rhold1 hold1 xo1.vcmfb 10Meg
 * cycle-1 configuration, both capacitors in feedback, beta about 0.9
 XB2 avdd 0 pd vbn2 vbp2 bias
 XO2 avdd 0 pd vbn2 vbp2 vcm ph1 ph1_b ph2 ph2_b in2p in2n out2p out2n ota
+XCWN2 vbn2 0 cparasitic C=10f
+XCWP2 vbp2 avdd cparasitic C=10f
 Vinj2p in2p top2n dc 0 ac 0
 Vinj2n in2n top2p dc 0 ac 0
 Iinj2p 0 in2p dc 0 ac 0

@@ -25,17 +25,21 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -200 -560 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -90 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -560 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -560 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 1 {name=M13 l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -560 0 0 {name=M14 l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 1 {name=M13 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -560 0 0 {name=M14 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -560 0 1 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -560 0 1 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 1 {name=M17 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=M18 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -240 0 0 {name=M19 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -240 0 0 {name=M20 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -240 0 1 {name=M21 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -240 0 1 {name=M22 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -90 0 0 {name=M23 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 1 {name=M17 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=M18 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -240 0 0 {name=M19 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -240 0 0 {name=M20 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -240 0 1 {name=M21 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -240 0 1 {name=M22 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 4 by 0.13 um, not 0.5 by 1 um, for more overdrive on
+the pairs. With the pairs and latch as drawn, the threshold
+moves 0.4 mV, not 1.0 mV, for each mV between the signal
+and tap common modes (slow_cold).} 760 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -90 0 0 {name=M23 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -560 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2450 -140 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -560 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -52,16 +56,15 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -140 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -140 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3150 -560 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3150 -140 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3320 -290 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 T {NMOS bulks are on vss and PMOS bulks on avdd, not drawn} -1150 -880 0 0 0.2 0.2 {}
 T {PD and strobe buffers on AVDD} -1040 -700 0 0 0.25 0.25 {}
-T {StrongARM with signal and threshold pairs} 160 -700 0 0 0.25 0.25 {}
-T {input pairs W*L = 2 um2
-for the threshold error} 445 -318 0 0 0.2 0.2 {}
-T {latch L=0.26u to keep
-its offset small} 640 -620 0 0 0.2 0.2 {}
+T {StrongARM with signal and threshold pairs} 160 -760 0 0 0.25 0.25 {}
+T {input pairs 4 by 2 um, four times the area
+of 2 by 1 um at the same W/L, so the pair
+mismatch is half}  445 -318 0 0 0.2 0.2 {}
+T {latch 2 by 0.5 um, since at 1 by 0.26 um its
+mismatch added about 3 mV sigma to the threshold} 640 -660 0 0 0.2 0.2 {}
 T {SR latch with PD clear} 1380 -700 0 0 0.25 0.25 {}
-T {output wire} 3335 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} -980 -560 0 0 {name=l1 sig_type=std_logic lab=avdd hide_texts=true}
 C {lab_pin.sym} -980 -90 0 0 {name=l2 sig_type=std_logic lab=vss hide_texts=true}
 C {lab_pin.sym} -830 -560 0 0 {name=l3 sig_type=std_logic lab=avdd hide_texts=true}
@@ -257,6 +260,4 @@ N 3110 -560 3110 -140 {}
 N 3110 -140 3130 -140 {}
 N 2920 -220 3110 -220 {}
 N 3170 -350 3400 -350 {}
-N 3320 -350 3320 -320 {}
-N 3320 -260 3320 0 {}
 N 780 -490 2410 -490 {}

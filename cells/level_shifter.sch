@@ -18,7 +18,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPL l=0.5u w=0.3u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=MNH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 650 -300 0 0 {name=MOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 50 0 0 {name=MON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 800 50 0 0 {name=CW model=cparasitic C=30f spiceprefix=X}
 T {PD level shifter from DVDD to AVDD} -400 -620 0 0 0.3 0.3 {}
 T {NMOS bulks are on vss and PMOS bulks on their source rail} -400 -570 0 0 0.2 0.2 {}
 T {PD inverted on DVDD,
@@ -37,11 +36,9 @@ holds shifted_b low, so the pair settles with
 pd_avdd high and draws only leakage.} 20 290 0 0 0.2 0.2 {}
 T {drives pd of
 every AVDD cell} 690 -250 0 0 0.2 0.2 {}
-T {pd_avdd runs
-to every AVDD cell} 820 90 0 0 0.2 0.2 {}
 N -400 -450 670 -450 {}
 N -400 -350 -230 -350 {}
-N -400 200 800 200 {}
+N -400 200 670 200 {}
 N -230 -350 -230 -280 {}
 N -230 -220 -230 20 {}
 N -230 80 -230 200 {}
@@ -78,8 +75,6 @@ N 610 -300 610 50 {}
 N 610 50 630 50 {}
 N 420 -100 610 -100 {}
 N 670 -100 900 -100 {}
-N 800 -100 800 20 {}
-N 800 80 800 200 {}
 C {lab_pin.sym} -230 -250 0 1 {name=l1 sig_type=std_logic lab=dvdd hide_texts=true}
 C {lab_pin.sym} -230 50 0 1 {name=l2 sig_type=std_logic lab=vss hide_texts=true}
 C {lab_pin.sym} 120 -300 0 1 {name=l3 sig_type=std_logic lab=avdd hide_texts=true}

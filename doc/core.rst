@@ -170,14 +170,14 @@ is on, and in power-down, and hold otherwise. A sequencer line that arrives
 before the late blank has started therefore waits for it, whatever the
 sequencer's own delay. The blank of the
 top-plate lines (``a_ta``, ``b_ta``, ``clr``) starts at the rising edge
-and that of the bottom-plate lines about 2 ns later, so the OTA input
+and that of the bottom-plate lines 3 to 5 ns later, so the OTA input
 is cut off before any bottom plate lets go. Inside the blank ``eq``
-shorts the two OTA inputs for about 5 ns, so whatever differential charge
+shorts the two OTA inputs for 7 to 9 ns, so whatever differential charge
 the opening switches left there is gone before the next pair's top plates
 close. Otherwise that charge is added to the next pair's sample. The top-plate
 lines (``a_tv``, ``b_tv``) open at the falling edge, and the bottom-plate
-lines a few nanoseconds later. The strobe rises a few nanoseconds after
-the falling edge and falls about 2 ns after the next rising edge, once the
+lines a few nanoseconds later. The strobe rises 4 to 7 ns after
+the falling edge and falls 3 to 5 ns after the next rising edge, once the
 top-plate lines are open, so the comparators' reset kick does not reach
 the charge held on the OTA input.
 
@@ -222,3 +222,68 @@ sel_a  1, 3, 5, 7, 9        pair A is the feedback pair
 dac_up 2 to 10              the last decision was +1
 dac_dn 2 to 10              the last decision was -1
 ====== ==================== ===================================================
+
+Rows of the drawn cells
+-----------------------
+
+Each drawn cell other than the bit-block core has a configuration of its
+own in ``signoff/`` with one row on that cell alone, judged on its
+extracted netlist at the three corners. These rows are the project's own.
+Each limit below comes from the budget that the cell serves in the
+converter.
+
+=========================== =============== ========================== =========================================
+Row                         Limit           Bench                      What it judges
+=========================== =============== ========================== =========================================
+bias_alone_startup          at most 1 us    ``bias_alone_startup``     reference current within 1 % after PD
+                                                                       falls or the supplies ramp
+comparator_threshold_error  at most 20 mV   ``comparator_threshold``   trip point against refp minus refn,
+                                                                       worst of 10 mismatch samples
+ladder_threshold_error      at most 5 mV    ``ladder_taps``            tap_hi minus tap_lo against Vref/4
+clock_break_before_make     at least 0.01   ``clockgen_gaps``          smallest gap between two switches that
+                            ns                                         may not be closed together
+level_shifter_parked        at least 0.9    ``level_shifter``          lowest ``pd_avdd`` with PD high, as a
+                                                                       share of AVDD
+=========================== =============== ========================== =========================================
+
+The wake-up gives the bias the first microsecond after PD falls to come
+within 1 % of its final current, and the OTA, its common-mode feedback and
+the ladder have the rest of the time until READY. ``bias_alone_startup``
+holds the bias alone to the same 1.0 us as the converter's locked
+``bias_startup`` row. Its bench loads ``vbn`` and ``vbp`` with kit MOS
+standing for the OTA's ten gates on them, the only gates on those nets,
+and with the estimated wire loads of ``spice/adc_analog.spice``.
+
+The 1.5-bit redundancy corrects a decision taken up to Vref/4 from its
+ideal threshold, which is 100 mV at the residue. The comparators and the
+ladder together get 25 mV of that, and the rest is left to the OTA's
+offset and settling. The ladder takes 5 mV and the comparator 20 mV, which
+is tighter than the 30 mV at three sigma that the plan gave the comparator
+alone. The upper comparator decides at tap_hi minus tap_lo and the lower
+one at its negative, so ``ladder_taps`` judges that one difference against
+(vrefp minus vrefn)/4, at the first strobe after PD falls and in the
+steady state, and takes the worse. Each tap carries the gates of both
+comparators' reference pairs.
+
+A transmission gate conducts while its line is above DVDD/2 or its
+complement below it, so either counts as closed. ``clockgen_gaps`` drives
+the clock generator alone through every state of the decode, with each
+line loaded by kit MOS of the bit block's switch sizes and a wire load
+equal to that net's extracted capacitance in the bit block. It judges 25
+pairs: ``ph1`` with ``ph2``; ``a_tv`` with ``a_ta`` and ``b_tv`` with
+``b_ta``; ``a_ta`` with ``b_ta`` and with ``clr``; ``eq`` with ``a_ta``,
+``b_ta`` and ``clr``; ``a_b1o`` with ``a_bi``; every two of ``a_b2o``,
+``a_bi``, ``a_up``, ``a_dn`` and ``a_mid``; and every two of ``b_b2o``,
+``b_up``, ``b_dn`` and ``b_mid``. ``b_ta`` with ``clr`` and the output
+switches among themselves close together by design in idle and amp_b. Any
+gap above zero keeps the nodes apart, and 10 ps is the resolution asked of
+the measurement. The same bench prints the blank, the late blank's delay,
+the equaliser pulse and the strobe's delays that the switch plan above
+quotes.
+
+PD reaches every AVDD cell as ``pd_avdd``, and each buffers it once more
+before a PMOS gate. A PMOS whose gate sits within a tenth of AVDD of its
+source has under 0.14 V of gate drive, well below its threshold, so
+``level_shifter_parked`` asks for at least 0.9 of AVDD on ``pd_avdd``
+with PD high in all three supply orders of its bench, AVDD alone
+included.

@@ -427,3 +427,15 @@ for every input of ``adc_dc`` at typical, and its line delay deck never saw
 sequencer ran with no inputs or outputs. Decks that signoff writes itself
 name the image inside the run folder and were not touched. ``adc_dc`` now
 copies ``build/sequencer.vvp`` into each run folder and names it there.
+
+Level shifter stripes under the minimum area
+--------------------------------------------
+
+The first DRC of the drawn ``level_shifter`` found four Metal1 and six
+Metal2 pieces under the kit's minimum areas (M1.d, M2.d). A device of
+0.3 or 0.5 um width gets stripes from the kit's generator that are too
+short alone, and our wiring lengthened only the side of each stripe that it
+used. Every stripe is now carried beyond its diffusion on both metals. The
+first fix put the output PMOS's drain stripe 0.1 um from the AVDD rail
+(M1.b), so a stripe is lengthened on Metal1 only where the device is
+narrower than 0.7 um.

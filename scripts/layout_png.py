@@ -16,4 +16,10 @@ view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 
-view.save_image(png, size, size)
+# size is the longer side, so a long cell such as the clock generator keeps its shape
+box = view.active_cellview().layout().top_cell().dbbox()
+if box.width() >= box.height():
+    width, height = size, max(100, round(size * box.height() / box.width()))
+else:
+    width, height = max(100, round(size * box.width() / box.height())), size
+view.save_image(png, width, height)

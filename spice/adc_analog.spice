@@ -25,4 +25,13 @@ xbit avdd vss pd_avdd vbn vbp vcm vrefp vrefn vinp vinn ph1 ph1_b ph2 ph2_b
 + clr clr_b eq
 + outp outn bitblock
 
+* Estimated loads of the wires between cells. Each drawn cell brings its own wiring in its
+* extracted netlist, so these were moved here from the cells' schematics unchanged.
+xcw_pd_avdd pd_avdd vss cparasitic C=30f
+xcw_vbn vbn vss cparasitic C=10f
+xcw_vbp vbp avdd cparasitic C=10f
+xcw_ph1 ph1 vss cparasitic C=15f
+xcw_cmp_hi cmp_hi vss cparasitic C=5f
+xcw_cmp_lo cmp_lo vss cparasitic C=5f
+
 .ends adc_analog

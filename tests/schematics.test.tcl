@@ -1,4 +1,4 @@
-# The redrawn ota and comparator schematics against their netlists from before the redraw
+# The redrawn schematics against their netlists from before the redraw
 
 set schematics_folder [file join $root build tests schematics]
 file delete -force $schematics_folder
@@ -30,8 +30,9 @@ proc schematics_device_lines {path} {
 # Runs netgen on two top-level netlists and returns the device count. It fails unless netgen
 # reports a unique match without property errors, with as many devices on each side as the
 # second netlist has device lines. The kit's setup leaves out cparasitic, the estimated wire
-# loads, so they are not counted.
-proc schematics_netgen {first second name} {
+# loads, so they are not counted. netgen also merges resistors in series, so a cell with a
+# resistor string gives its own count in expected.
+proc schematics_netgen {first second name {expected {}}} {
     global schematics_folder
     foreach path [list $first $second] {
         if {![file isfile $path]} {
@@ -75,10 +76,12 @@ proc schematics_netgen {first second name} {
         error "no device counts in the netgen report for $name"
     }
     lassign [lrange $counts end-1 end] first_count second_count
-    set expected 0
-    foreach line [schematics_device_lines $second] {
-        if {[lsearch -exact [regexp -all -inline {\S+} $line] cparasitic] < 0} {
-            incr expected
+    if {$expected eq ""} {
+        set expected 0
+        foreach line [schematics_device_lines $second] {
+            if {[lsearch -exact [regexp -all -inline {\S+} $line] cparasitic] < 0} {
+                incr expected
+            }
         }
     }
     if {$first_count != $second_count || $second_count != $expected} {
@@ -88,11 +91,13 @@ proc schematics_netgen {first second name} {
 }
 
 # Device lines sorted, with the source and drain of each MOS in name order, since a
-# transmission gate may be drawn with either end up
+# transmission gate may be drawn with either end up. The estimated wire loads are left out,
+# since a drawn cell loses them.
 proc schematics_normal_lines {path} {
     set lines {}
     foreach line [schematics_device_lines $path] {
         set fields [regexp -all -inline {\S+} $line]
+        if {"cparasitic" in $fields} continue
         if {[string match sg13_*mos [lindex $fields 5]]} {
             lassign $fields name drain gate source
             if {[string compare $source $drain] < 0} {
@@ -105,17 +110,48 @@ proc schematics_normal_lines {path} {
     return [lsort $lines]
 }
 
-foreach {cell devices compared} {ota 63 63 comparator 40 39} {
+# Sizes changed on purpose after the redraw. They are written into a copy of the old
+# netlist, so that everything else is still held to it.
+set schematics_resized {
+    comparator {
+        XM13 {w=2u l=0.5u} XM14 {w=2u l=0.5u} XM17 {w=2u l=0.5u} XM18 {w=2u l=0.5u}
+        XM19 {w=4u l=2u} XM20 {w=4u l=2u} XM21 {w=4u l=2u} XM22 {w=4u l=2u}
+        XM23 {w=4u l=0.13u}
+    }
+}
+
+proc schematics_grid {cell} {
+    global cases schematics_folder schematics_resized
+    set path [file join $cases ${cell}_grid.spice]
+    if {![dict exists $schematics_resized $cell]} {return $path}
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    dict for {device size} [dict get $schematics_resized $cell] {
+        set pattern "(?n)^($device .* )w=\[^ \]+ l=\[^ \]+"
+        if {![regsub $pattern $text "\\1$size" text]} {
+            error "no device $device with w and l in ${cell}_grid.spice"
+        }
+    }
+    set resized [file join $schematics_folder ${cell}_grid_resized.spice]
+    set file [open $resized w]
+    puts -nonewline $file $text
+    close $file
+    return $resized
+}
+
+# The ladder's eight units are three runs in series between its taps and ends
+foreach {cell devices compared} {ota 63 63 comparator 39 39 bias 16 16 ladder 13 8} {
     test schematics_${cell}_matches_grid {
         set count [schematics_netgen [schematics_fresh_netlist $cell] \
-            [file join $cases ${cell}_grid.spice] $cell]
+            [schematics_grid $cell] $cell $compared]
         check_equal $count $compared "device count"
     }
 
     # The kit's netgen setup does not compare ng, so the device lines are compared as well
     test schematics_${cell}_same_device_lines {
         set fresh [schematics_normal_lines [schematics_fresh_netlist $cell]]
-        set grid [schematics_normal_lines [file join $cases ${cell}_grid.spice]]
+        set grid [schematics_normal_lines [schematics_grid $cell]]
         check_equal [llength $fresh] $devices "device lines"
         foreach line $fresh before $grid {
             check_equal $line $before "device line"
