@@ -32,9 +32,11 @@ xbit avdd 0 pd vbn vbp vcm vrefp vrefn vinp vinn ph1 ph1_b ph2 ph2_b
 + clr clr_b eq
 + outp outn bitblock
 
-* each output drives one 2 by 1 um input gate of both comparators in the core
-ccmpp outp 0 40f
-ccmpn outn 0 40f
+* each output drives one 4 by 2 um input gate of each comparator in the core
+xcmpp1 0 outp 0 0 sg13_lv_nmos w=4u l=2u
+xcmpp2 0 outp 0 0 sg13_lv_nmos w=4u l=2u
+xcmpn1 0 outn 0 0 sg13_lv_nmos w=4u l=2u
+xcmpn2 0 outn 0 0 sg13_lv_nmos w=4u l=2u
 
 .save v(outp) v(outn)
 

@@ -439,3 +439,81 @@ used. Every stripe is now carried beyond its diffusion on both metals. The
 first fix put the output PMOS's drain stripe 0.1 um from the AVDD rail
 (M1.b), so a stripe is lengthened on Metal1 only where the device is
 narrower than 0.7 um.
+
+Narrow devices under the minimum metal areas
+--------------------------------------------
+
+The first DRC runs of the ladder, the bias and the clock generator, like
+that of the level shifter above, found Metal1 or Metal2 pieces under the
+kit's minimum area (M1.d, M2.d) and, on the clock generator's 0.3 um NMOS,
+a Via1 with 5 nm of Metal1 around it (V1.c). The kit generator's stripes on
+a device under 0.5 um wide are too short for the area rules, and a via at
+the middle of such a stripe has no room. Each script now carries narrow
+stripes beyond their diffusion, on the side away from the gate contact,
+and places the clock generator's stripe vias 0.2 um below the diffusion's
+top. In the ladder the first lengthening reached the gate contact pad
+(M1.b), so it now stops at the middle of the diffusion.
+
+Ladder switch comment
+---------------------
+
+The ladder schematic said that the PD switch at the foot of the string
+has under 1 % of a unit's resistance at slow_cold. The extracted
+``ladder_taps`` bench gives a tap error that corresponds to about 9 % at
+slow_cold and 3.4 % at typical. The error stays far inside its 5 mV, so
+no size changed, and the comment now gives the measured effect.
+
+Comparator threshold error
+--------------------------
+
+The comparator's own row holds its trip point within 20 mV of refp minus
+refn over 10 mismatch samples at each corner. With the schematic's sizes
+it failed at slow_cold by far, 13.2 mV of systematic error and 8.4 mV of
+mismatch sigma. Its tail of 0.5 by 1 um left the pairs near weak
+inversion, so the threshold followed the 11.6 mV between the OTA's output
+common mode and the taps' one by 1 mV per mV. We made three attempts.
+
+1. The input devices went from 2 by 1 um to 4 by 2 um, the latch from
+   1 by 0.26 um to 2 by 0.5 um and the tail to 4 by 0.13 um. The threshold
+   now moves 0.4 mV per mV of common-mode difference. On the extracted cell
+   the worst sample gave 19.04, 20.21 and 15.41 mV at typical, slow_cold
+   and fast_hot. This is the committed cell.
+2. An 8 um tail gave 16.35 mV at slow_cold on the schematic against
+   16.3 mV with the 4 um one, no gain, and was not kept.
+3. A latch of 4 by 1 um lowered the mismatch sigma at slow_cold on the
+   schematic from 5.07 to 4.64 mV. Drawn in the first cut's layout it
+   moved the extracted threshold 6 mV further from the schematic's. With
+   the quad's drops drawn as mirror images and each right net on its left
+   counterpart's track it moved 17 to 24 mV the other way, 23.7 mV at
+   fast_hot. Neither was kept.
+
+The extraction shows why the layout matters so much. The threshold moves
+15 to 20 mV for each fF between the two drain nodes. In the committed
+cell the drains carry 24.17 and 23.03 fF, and ``enable``, from the strobe
+logic at the left end, couples 1.21 fF to one drain and 0.53 fF to the
+other. The row stays pending at 20.21 mV. A layout that balances the
+drain and latch nodes to a tenth of a femtofarad, with the strobe logic
+split about the axis, is the next step.
+
+Other faults met while drawing the comparator
+---------------------------------------------
+
+A ring tie's via stack landed on the ``pd`` pin's Metal2 and shorted
+``vss`` to ``pd``, which LVS found. Ties are now drawn after the pins and
+keep 0.8 um clear of them. In a group that mixed 0.5 and 2 um devices the
+narrow devices' gate vias fell short of the gate bus above the widest, so
+every gate is now carried up to that common level. The first cut's
+extraction put the threshold at 87 mV against 104 mV on the schematic at
+typical, because the two drains had different neighbours in the channel.
+A mirror-symmetric bus order for the quad, with a ``vss`` line on both
+sides of its bus stacks, brought it within 1 to 5 mV of the schematic.
+
+Stale layout after a script error
+---------------------------------
+
+Magic exits with status 0 when its script stops on an error, so a broken
+``layout/comparator.tcl`` left the previous ``build/layout/comparator.gds``
+in place and ``make`` went on with it. Two LVS passes and one mismatch run
+were made on that old layout before the Magic log showed the error. The
+layout rules now delete the old GDS first, so a script that stops leaves
+no layout and the build fails.

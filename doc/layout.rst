@@ -1,12 +1,15 @@
-Drawn core
-==========
+Layout
+======
 
-The bit block and its OTA are the only drawn cells of DEMICA. Both come
-from one Magic run of ``layout/core.tcl``, which sources ``ota.tcl`` and
-``bitblock.tcl`` and writes ``build/layout/ota.gds`` and
-``build/layout/bitblock.gds`` (``make layout``). Every device is a kit
-generator cell, and the wiring is drawn by the scripts at fixed coordinates.
-The bias, comparators, ladder and clock generator stay schematic.
+Every cell of DEMICA's analog core is drawn in Magic from the kit's
+generator cells, with the wiring placed by a short script at fixed
+coordinates (``make layout``). The OTA and the bit block come from one run
+of ``layout/core.tcl``, which sources ``ota.tcl`` and ``bitblock.tcl``.
+Each of the other five cells has its own script, which ``layout/draw.tcl``
+runs in a folder of its own, writing ``build/layout/CELL.gds``. Every port
+is labelled on metal in the cell's top level. The cells are not yet placed
+side by side in one macro, so the wires between them are still estimated
+in ``spice/adc_analog.spice``.
 
 .. image:: bitblock_layout.png
    :width: 60%
@@ -56,15 +59,15 @@ by side. The cascodes and the second-stage loads are mirrored pairs but are
 not interdigitated, because the 22 fingers of each load would not fit in
 the width.
 
-Checks
-------
+Checks of the core
+------------------
 
 ``signoff run signoff/bitblock.toml`` judges both cells: the kit's DRC deck,
 an LVS match in Magic and netgen, a capacitance-only extraction, and
 ``residue_settling`` at every corner on the extracted netlist. Its bench,
 ``benches/bitblock_alone_settle.sp``, simulates the bit block alone. A 4 uA
 reference into one diode of each mirror's unit stands in for the bias cell,
-40 fF on each output for the two comparator inputs, and PWL sources behind
+a 4 by 2 um NMOS gate of each comparator on each output, and PWL sources behind
 1 kOhm for the clock generator. Those lines follow the decode of
 ``doc/core.rst`` with the edge times of the clock generator's schematic at
 typical, and ``scripts/switch_lines.tcl`` writes them (``make lines``). The
@@ -91,3 +94,97 @@ Planted layout fault
 the OTA pin routes in ``bitblock.tcl`` the n side's sign, so ``outp`` is
 shorted to ``outn``. The layout stays DRC clean, and the LVS check of
 ``signoff/bitblock.toml`` must fail on it.
+
+Comparator
+----------
+
+.. image:: comparator_layout.png
+   :width: 45%
+
+The comparator is 70.0 um by 47.2 um and uses the OTA's scheme of rows
+and channel, with two NMOS rows and one PMOS row. Each input device is two
+2 by 2 um units, one on each side of the cell's axis, so the quad is in
+common centroid (inp inn refp refn, then its mirror image) with a shorted
+dummy at each end. The quad's buses are stacked so that each left net has
+the mirror image of its right counterpart's neighbours, with a ``vss``
+line on both sides of each stack. The tail, the latch, its reset devices
+and the two inverters that read it are mirror pairs about the axis. The
+strobe and PD logic sits at the left end with its pins and the output
+latch at the right end, and their trunks run at the top of the channel,
+away from the input trunks at the bottom. The NMOS rows sit in a
+substrate ring on VSS and the PMOS row in an n-well ring on AVDD. Both
+comparators of the core are instances of this cell.
+
+The matching was checked on the extraction by comparing each left net's
+wiring capacitance with its mirror's, and by comparing the extracted
+threshold with the schematic's at each corner (Design failures,
+"Comparator threshold error").
+
+Ladder
+------
+
+.. image:: ladder_layout.png
+   :width: 60%
+
+The eight 1 by 19 um rppd units stand in one row at a 2 um pitch, with a
+dummy at each end whose ends are tied to VSS. Neighbours are joined at
+alternate ends, so the string starts and ends at the bottom and both taps
+sit on the top edge, three units in from either end, as mirror images
+about the row's centre. The PD switch and its inverter sit at the foot,
+beside the last unit's lower end, and the two 40 by 40 um tap capacitors
+stand left and right of the row, ``tap_hi``'s on the left.
+
+Bias
+----
+
+.. image:: bias_layout.png
+   :width: 45%
+
+The NMOS mirror of the beta multiplier is drawn as 2 by 2 um fingers in
+common centroid, the eight fingers of the wide device in four pairs around
+the two of the diode, with a dummy at each end. The PMOS mirror is
+interdigitated A B B A between 3.6 by 1 um dummies. The 0.5 by 40 um
+resistor lies across the top of the cell between two dummies of its size,
+each tied to VSS at both ends. The start-up branch and the PD switches sit
+at the left end of each row.
+
+Clock generator
+---------------
+
+.. image:: clockgen_layout.png
+   :width: 100%
+
+The clock generator is one NMOS row below a routing channel and one PMOS
+row above it. Its gates are calls to a few gate procedures in the
+schematic's order: clock buffers and input latches on the left, then the
+delay line, the phase, blank, strobe and equaliser gates, the decode, and
+the line drivers at the right end, next to the bit block. Each gate's NMOS
+and PMOS start in one column. NMOS terminals rise on Metal2 and PMOS
+terminals fall on Metal4 to a Metal3 track of their net, so the verticals
+of the two rows never meet. The 38 outputs keep a track each and leave the
+right edge in the order of the bit block's switch lines, with the phases
+and the strobe below them, and the other nets share 22 tracks. The rails
+are Metal1 over a substrate tap row on VSS and an n-well tap row on DVDD.
+
+Level shifter
+-------------
+
+.. image:: level_shifter_layout.png
+   :width: 30%
+
+The level shifter's nine devices sit in an NMOS row and a PMOS row with
+their gates facing a channel of four tracks. The DVDD inverter's PMOS has
+an n-well of its own, 3 um from the AVDD well. Sources reach their rails
+on Metal1, drains cross them on Metal2 to a bus of their net beyond, and
+one Metal4 riser at the right end joins each net's two buses and track.
+
+Checks of the other cells
+-------------------------
+
+Each of the five cells has its own configuration,
+``signoff/CELL.toml``, which includes ``signoff/cells.limits.toml`` for
+the kind, the kit and the three corners. It runs the kit's DRC deck, an
+LVS match, a capacitance-only extraction with the parallel fingers merged
+(``make extracted``), and the cell's own row at every corner on that
+extraction. The rows and their limits are in ``doc/core.rst``, "Rows of
+the drawn cells". Density and antenna rules are not run.
