@@ -26,7 +26,9 @@ DRAWN := comparator ladder bias clockgen level_shifter
 layout: build/layout/bitblock.gds $(DRAWN:%=build/layout/%.gds)
 
 # Magic writes the generated device cells beside the GDS, so it runs in build/layout.
-build/layout/bitblock.gds: layout/core.tcl layout/ota.tcl layout/bitblock.tcl
+LAYOUT_SHARED := layout/geometry.tcl layout/rows.tcl layout/devices.tcl
+
+build/layout/bitblock.gds: layout/core.tcl layout/ota.tcl layout/bitblock.tcl $(LAYOUT_SHARED)
 	@mkdir -p $(@D)
 	@rm -f $@ $(@D)/ota.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) >core.log 2>&1 </dev/null
@@ -35,7 +37,7 @@ build/layout/bitblock.gds: layout/core.tcl layout/ota.tcl layout/bitblock.tcl
 # Each of the other cells draws in a folder of its own, since Magic writes the generated
 # device cells into its working folder and two runs would share their names. Magic exits
 # 0 on a script error, so the old GDS is removed first and a missing one fails.
-$(DRAWN:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/draw.tcl
+$(DRAWN:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/draw.tcl $(LAYOUT_SHARED)
 	@mkdir -p build/layout/$*
 	@rm -f $@
 	cd build/layout/$* && DRAWN_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/draw.tcl) >draw.log 2>&1 </dev/null
@@ -67,7 +69,7 @@ lines:
 
 # Datasheet curves from typical runs outside sign-off, committed with this target. The
 # residue transfer takes pair B's parameters and the thresholds as the adc_dc bench printed
-# them at typical in the last make check (core extracted).
+# them at typical in the make check of commit b9b29aa (core extracted).
 PLOTS := build/plots
 RESIDUE_SLOPE := 2.00075
 RESIDUE_OFFSET := 0.000247917
@@ -82,7 +84,7 @@ datasheet: netlists cosim layout extracted plots
 
 # The model's linearity and spectrum outside CI, to build/model_record and two pictures in
 # doc/. TYPICAL_MODEL holds the bit block, sub-DAC and comparator parameters as the adc_dc bench
-# printed them at typical in the last make check (core extracted), with the noise of
+# printed them at typical in the make check of commit b9b29aa (core extracted), with the noise of
 # benches/bitblock_noise.sp that it took (estimates from .noise, in volts). Cycle 1 and each
 # gain-2 cycle carry the OTA's noise and the kT/C of the pair that samples their output.
 MODEL_RECORD := build/model_record

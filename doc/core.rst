@@ -176,10 +176,12 @@ shorts the two OTA inputs for 7 to 9 ns, so whatever differential charge
 the opening switches left there is gone before the next pair's top plates
 close. Otherwise that charge is added to the next pair's sample. The top-plate
 lines (``a_tv``, ``b_tv``) open at the falling edge, and the bottom-plate
-lines a few nanoseconds later. The strobe rises 4 to 7 ns after
+lines a few nanoseconds later. The strobe rises 4 to 6.5 ns after
 the falling edge and falls 3 to 5 ns after the next rising edge, once the
 top-plate lines are open, so the comparators' reset kick does not reach
-the charge held on the OTA input.
+the charge held on the OTA input. These times span the three corners of
+``clockgen_gaps`` on the extracted clock generator in the README's last
+whole check.
 
 With ``idle = (smp or not run) and not pd``, ``amp_a = run and sel_a and
 not smp`` and ``amp_b = run and not sel_a and not smp``:

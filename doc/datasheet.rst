@@ -9,9 +9,9 @@ the code. READY rises on the fifth CLK edge after PD falls, and the conversion
 that starts there is already valid.
 
 Every figure on this page names the run that made it and its netlist. "Last
-check" is the whole ``make check`` of the README's results, in which the OTA and
-the bit block were simulated as their extracted netlists and the bias, ladder,
-comparators and clock generator as schematics. "Model" figures come from the
+check" is the whole ``make check`` of the README's results (commit db39b51), in
+which every cell of the analog core was simulated as its extracted netlist, with
+estimated loads only on the wires between cells. "Model" figures come from the
 real-number model in ``rtl/adc_model.sv``.
 
 Block diagram
@@ -96,11 +96,11 @@ through one level shifter on AVDD, which draws only leakage in either state.
 At ff and 70 C the AVDD current in power-down was 0.182 uA with AVDD at 1.32 V
 and DVDD at 1.08 V, and 0.150 uA the other way round, with 0.773 uA and
 1.047 uA of DVDD (``pd_current`` in the R5 runs of ``make review`` on commit
-b126096, core extracted). The shifter delays PD by at most 1.3 ns
-(``level_shifter``, schematic), and with it ``wakeup`` at slow_cold gave READY at 3.34 us, the
-first code at 13.34 us and a first conversion 0 LSB from a settled one
-(``signoff sim``, core extracted). With the supplies apart at ff and 70 C the converter gave
-the same eight codes as at typical (R5 runs of ``make review``, core extracted).
+b126096, core extracted, the other cells schematics). The drawn shifter delays
+PD's fall by 2.1, 3.0 and 1.6 ns at typical, slow_cold and fast_hot (``level_shifter``
+in the last check, extracted). With the supplies apart at ff and 70 C the converter gave
+the same eight codes as at typical (R5 runs of ``make review`` on commit b126096, core
+extracted, the other cells schematics).
 
 Transfer function
 -----------------
@@ -112,9 +112,9 @@ converter gives CODE = floor(512.5 + 1280 Vin) for a differential input Vin in
 volts, so -0.375 V gives 32 and +0.375 V gives 992.
 
 No phase stores the OTA offset, so the converter digitises the input plus
-about 3.3 times the OTA offset. The residue at zero input spread over 3.19 mV
-(one sigma) in the ten typical mismatch samples of ``bitblock_dc`` in the last
-check.
+about 3.3 times the OTA offset. The residue at zero input spread over 2.54 mV
+(sample standard deviation) in the ten typical mismatch samples of
+``bitblock_dc`` in the last check.
 
 Electrical characteristics
 --------------------------
@@ -126,21 +126,22 @@ maximum are over the three corners.
 ===================================== ========= ========= ========= ============ ===================================
 Figure                                Min       Typical   Max       Limit        Run and netlist
 ===================================== ========= ========= ========= ============ ===================================
-OTA DC gain                           83.4 dB   84.8 dB   84.8 dB   73 dB min    last check, ota_ac, OTA extracted
-OTA phase margin, worse loop          78.7 deg  79.9 deg  79.9 deg  60 deg min   last check, ota_ac, OTA extracted
-OTA unity-gain frequency, open loop             13.1 MHz                         last check, ota_ac, OTA extracted
-CMFB phase margin                     79.9 deg  80.0 deg  80.1 deg  45 deg min   last check, ota_ac, OTA extracted
-Bias start-up to 1%                   0.43 us   0.48 us   0.58 us   1 us max     last check, bias_startup, schematic
-Residue slope error, nominal          0.037 %   0.037 %   0.049 %   0.15 % max   last check, bitblock_dc, core extracted
-Residue slope error, worst seed       0.074 %   0.074 %   0.084 %   0.15 % max   last check, bitblock_dc, core extracted
-Residue settling error in 400 ns      0.0004 %  0.0004 %  0.012 %   0.05 % max   last check, bitblock_settle, core extracted
-Eight DC inputs, worst error          0.34 LSB  0.34 LSB  0.34 LSB  2 LSB max    last check, adc_dc, core extracted
-READY after PD falls                  3.34 us   3.34 us   3.34 us   4.2 us max   last check, wakeup, core extracted
-First code after PD falls             13.34 us  13.34 us  13.34 us  14.2 us max  last check, wakeup, core extracted
-First conversion against settled      0 LSB     0 LSB     0 LSB     2 LSB max    last check, wakeup, core extracted
-Active power                          116.2 uW  178.1 uW  279.4 uW  240 uW typ   last check (typical), wakeup
-AVDD current in power-down            0.0008 uA 0.010 uA  0.183 uA  1 uA max     last check, pd_current, core extracted
-DVDD current in power-down                                1.05 uA                last check, pd_current, fast_hot
+OTA DC gain                           83.4 dB   84.8 dB   84.8 dB   73 dB min    last check, ota_ac, extracted
+OTA phase margin, worse loop          78.7 deg  79.9 deg  79.9 deg  60 deg min   last check, ota_ac, extracted
+OTA unity-gain frequency, open loop             13.1 MHz                         check of b9b29aa, ota_ac, OTA extracted
+CMFB phase margin                     79.8 deg  79.9 deg  80.1 deg  45 deg min   last check, ota_ac, extracted
+Bias start-up to 1%                   0.47 us   0.52 us   0.65 us   1 us max     last check, bias_startup, extracted
+Residue slope error, nominal          0.021 %   0.039 %   0.057 %   0.15 % max   last check, bitblock_dc, extracted
+Residue slope error, worst seed       0.048 %   0.082 %   0.099 %   0.15 % max   last check, bitblock_dc, extracted
+Residue settling error in 400 ns      0.0001 %  0.0001 %  0.012 %   0.05 % max   last check, bitblock_settle, extracted
+Eight DC inputs, worst error          0.34 LSB  0.34 LSB  0.71 LSB  2 LSB max    last check, adc_dc, extracted
+Comparator thresholds, +/-            96.45 mV  99.95 mV  101.85 mV Vref/4 ideal last check, adc_dc, extracted
+READY after PD falls                  3.34 us   3.34 us   3.34 us   4.2 us max   last check, wakeup, extracted
+First code after PD falls             13.34 us  13.34 us  13.34 us  14.2 us max  last check, wakeup, extracted
+First conversion against settled      0 LSB     0 LSB     0 LSB     2 LSB max    last check, wakeup, extracted
+Active power                          119.7 uW  182.6 uW  284.9 uW  240 uW typ   last check (typical), wakeup, extracted
+AVDD current in power-down            0.0007 uA 0.010 uA  0.183 uA  1 uA max     last check, pd_current, extracted
+DVDD current in power-down            0.97 uA   1.14 uA   1.68 uA                last check, pd_current, extracted
 ===================================== ========= ========= ========= ============ ===================================
 
 The power-down figures include the level shifter. The AVDD figure at
@@ -157,8 +158,8 @@ the pair that samples it, and the input sample 73 uV rms.
 ===================================== ========= ============================================
 Model figure                          Typical   Run
 ===================================== ========= ============================================
-Agreement with the transistor codes   0 LSB     last check, adc_dc, noiseless model, 0 at the others
-SNDR, tone near fs/10, -1 dBFS        57.7 dB   last check, 58.3 and 57.2 dB at the others
+Agreement with the transistor codes   0.64 LSB  last check, adc_dc, noiseless model, 0 at the others
+SNDR, tone near fs/10, -1 dBFS        57.5 dB   last check, 58.2 and 57.2 dB at the others
 SFDR                                  74.0 dB   make model_record, seed 1
 ENOB                                  9.28 bit  make model_record, seed 1
 Worst DNL                             0.33 LSB  make model_record, sine histogram
@@ -173,7 +174,7 @@ output common mode from block simulations at each corner (Design failures,
 Model agreement on its limit).
 
 The active power limit holds at typical alone. Its slow_cold and fast_hot
-figures are from the ``wakeup`` runs of the last check, core extracted.
+figures are from the ``wakeup`` runs of the last check, extracted.
 The first conversion's code equals that of a settled conversion of the same
 input at every corner.
 
@@ -186,7 +187,7 @@ Each picture is written by the make target that it names.
 
 OTA loop gain and phase at typical in both feedback configurations of the bit
 block, as ``ota_ac`` computes them from its Tian injections (``make datasheet``,
-``signoff sim`` at typical, OTA extracted). In the last check the crossovers are at 6.5 MHz
+``signoff sim`` at typical, OTA extracted). In the check of commit b9b29aa the crossovers are at 6.5 MHz
 in the gain-2 cycle and 13.1 MHz in cycle 1, and the worse loop has 79.9 degrees of phase
 margin.
 
@@ -213,6 +214,49 @@ from a sine histogram of 262,144 conversions (``make model_record``).
 Output spectrum of the model at typical for a tone near fs/10, 4096
 conversions with coherent sampling (``make model_record``).
 
-.. image:: bitblock_layout.png
+Layout
+------
 
-The drawn bit block with its OTA at the bottom (``make plots``).
+Every cell is drawn in Magic from the kit's generator cells (``doc/layout.rst``,
+``make plots``). The areas are as signoff measured them in the last check. The
+cells are not yet placed side by side, so the sum leaves out the wiring between
+them and the sequencer.
+
+=============================== ============ =========
+Cell                            Area         Instances
+=============================== ============ =========
+bitblock, with the OTA inside   92,499 um2   1
+OTA                             19,213 um2   in bitblock
+comparator                      3,301 um2    2
+ladder                          4,462 um2    1
+bias                            1,631 um2    1
+clockgen                        10,990 um2   1
+level_shifter                   257 um2      1
+Sum of the instances            116,442 um2
+=============================== ============ =========
+
+.. image:: bitblock_layout.png
+   :width: 60%
+
+The bit block with its OTA at the bottom.
+
+.. image:: ota_layout.png
+   :width: 45%
+
+.. image:: comparator_layout.png
+   :width: 45%
+
+.. image:: ladder_layout.png
+   :width: 50%
+
+.. image:: bias_layout.png
+   :width: 40%
+
+.. image:: level_shifter_layout.png
+   :width: 25%
+
+.. image:: clockgen_layout.png
+   :width: 100%
+
+The OTA, a comparator, the ladder, the bias, the level shifter and the clock
+generator, whose line drivers face the bit block at its right end.

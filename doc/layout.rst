@@ -6,7 +6,10 @@ generator cells, with the wiring placed by a short script at fixed
 coordinates (``make layout``). The OTA and the bit block come from one run
 of ``layout/core.tcl``, which sources ``ota.tcl`` and ``bitblock.tcl``.
 Each of the other five cells has its own script, which ``layout/draw.tcl``
-runs in a folder of its own, writing ``build/layout/CELL.gds``. Every port
+runs in a folder of its own, writing ``build/layout/CELL.gds``. The scripts
+share their geometry helpers (``layout/geometry.tcl``), the OTA's rows and
+routing channel, which the comparator reuses (``layout/rows.tcl``), and the
+device helpers of the bias and the ladder (``layout/devices.tcl``). Every port
 is labelled on metal in the cell's top level. The cells are not yet placed
 side by side in one macro, so the wires between them are still estimated
 in ``spice/adc_analog.spice``.
@@ -188,3 +191,16 @@ LVS match, a capacitance-only extraction with the parallel fingers merged
 (``make extracted``), and the cell's own row at every corner on that
 extraction. The rows and their limits are in ``doc/core.rst``, "Rows of
 the drawn cells". Density and antenna rules are not run.
+
+In the README's last whole check (commit db39b51) every one of these
+passed DRC with no violation and matched its schematic in LVS:
+
+============== ========== ==================== ======================
+Cell           Area       Size                 Row at every corner
+============== ========== ==================== ======================
+comparator     3,301 um2  70.0 um by 47.2 um   missed at slow_cold
+ladder         4,462 um2  108.3 um by 41.2 um  met
+bias           1,631 um2  52.4 um by 31.2 um   met
+clockgen       10,990 um2 244.3 um by 45.3 um  met
+level_shifter  257 um2    18.3 um by 14.1 um   met
+============== ========== ==================== ======================

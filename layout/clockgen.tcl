@@ -8,18 +8,9 @@ box -1000um -1000um 1000um 1000um
 select area
 delete
 
-# Geometry helpers
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
 
-proc q {v} {
-    format %.3f [expr {round($v / 0.005) * 0.005}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box [q $x0]um [q $y0]um [q $x1]um [q $y1]um
-    paint $layer
-}
+# More geometry
 
 proc cut {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]

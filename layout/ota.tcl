@@ -8,86 +8,8 @@ box -1000um -1000um 1000um 1000um
 select area
 delete
 
-# Geometry helpers
-
-proc q {v} {
-    format %.3f [expr {round($v / 0.005) * 0.005}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box [q $x0]um [q $y0]um [q $x1]um [q $y1]um
-    paint $layer
-}
-
-# Cuts are 0.2 um squares. The lower metal runs vertically, the upper one
-# horizontally, except on via3 where Metal4 is the vertical layer.
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc via4 {x y} {
-    rect m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Metal4 verticals
-
-set verticals {}
-
-proc vertical {x y0 y1} {
-    global verticals
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    set lo [expr {$y0 - 0.15}]
-    set hi [expr {$y1 + 0.15}]
-    if {$hi - $lo < 0.8} {set hi [expr {$lo + 0.8}]}
-    foreach v $verticals {
-        lassign $v vx vlo vhi
-        if {abs($vx - $x) < 0.44 && $lo < $vhi + 0.3 && $vlo < $hi + 0.3} {
-            error "Metal4 verticals collide at x = $x"
-        }
-    }
-    lappend verticals [list $x $lo $hi]
-    rect m4 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
-}
-
-proc free {x y0 y1} {
-    global verticals
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    foreach v $verticals {
-        lassign $v vx vlo vhi
-        if {abs($vx - $x) < 0.44 && $y0 - 0.15 < $vhi + 0.3 && $vlo < $y1 + 0.45} {
-            return 0
-        }
-    }
-    return 1
-}
-
-# Nearest free x on the 0.45 um grid, searched in one direction
-proc freeone {x y0 y1 step} {
-    set k [expr {round($x / 0.45)}]
-    while {1} {
-        set xt [expr {$k * 0.45}]
-        if {[free $xt $y0 $y1]} {return $xt}
-        incr k $step
-    }
-}
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
+source [file join [file dirname [file normalize [info script]]] rows.tcl]
 
 # Channel trunks, one per net, in this order from the bottom
 
@@ -100,23 +22,6 @@ proc order {net} {
     global channel_nets
     set i [lsearch $channel_nets $net]
     expr {$i < 0 ? 100 : $i}
-}
-
-# Net drop: a Metal4 vertical from a point on a Metal3 bus to the net's trunk
-# or supply strap
-proc drop {net x y} {
-    global trunk_y reach vss_y avdd_y
-    via3 $x $y
-    switch -- $net {
-        vss {set yt $vss_y}
-        avdd {set yt $avdd_y}
-        default {
-            set yt $trunk_y($net)
-            lappend reach($net) $x
-        }
-    }
-    vertical $x $y $yt
-    via3 $x $yt
 }
 
 # Rows and Metal4 track phases
@@ -133,35 +38,6 @@ proc drop {net x y} {
 set extent(N1) 0
 set extent(P2) 0
 
-proc allowed {row x} {
-    global extent
-    set k [expr {round($x / 0.45) % 4}]
-    set right [expr {$x > 0}]
-    switch -- $row {
-        N1 {return [expr {$k == 0}]}
-        N2 {return [expr {$k == 2 || ($k == 0 && abs($x) > $extent(N1) + 0.5)}]}
-        P1 {
-            set c [expr {$right ? 3 : 1}]
-            set d [expr {$right ? 1 : 3}]
-            return [expr {$k == $c || ($k == $d && abs($x) > $extent(P2) + 0.5)}]
-        }
-        P2 {return [expr {$k == ($right ? 1 : 3)}]}
-    }
-}
-
-# Tracks inside a slot, nearest to the cell's axis first
-proc tracks {row x0 x1} {
-    set list {}
-    set k0 [expr {int(ceil(($x0 + 0.25) / 0.45 - 1e-6))}]
-    set k1 [expr {int(floor(($x1 - 0.25) / 0.45 + 1e-6))}]
-    for {set k $k0} {$k <= $k1} {incr k} {
-        set x [expr {$k * 0.45}]
-        if {[allowed $row $x]} {lappend list $x}
-    }
-    if {$x0 < 0 && $x1 <= 0} {set list [lreverse $list]}
-    return $list
-}
-
 # Devices
 #
 # A unit is {type w l nf drain gate source}, with w per finger. Stripes with
@@ -170,35 +46,6 @@ proc tracks {row x0 x1} {
 # buses below the device. Gate contacts get no via from the generator: its
 # Metal2 pad sits too close to the stripes of a 0.5 um wide device, so the
 # gate's Metal1 is carried up first and meets Metal2 above.
-
-proc unit_width {u} {
-    lassign $u type w l nf
-    expr {$nf * ($l + 0.38) + 0.3 + ($type eq "pmos" ? 0.62 : 0)}
-}
-
-proc units_width {units} {
-    set total 0
-    foreach u $units {set total [expr {$total + [unit_width $u] + 0.5}]}
-    expr {$total - 0.5}
-}
-
-proc nets_of {units} {
-    set below {}
-    set above {}
-    foreach u $units {
-        lassign $u type w l nf d g s
-        foreach n [list $d $s] {if {$n ni $below} {lappend below $n}}
-        if {$g ni $above} {lappend above $g}
-    }
-    list [lsort -command {apply {{a b} {expr {[order $a] - [order $b]}}}} $below] \
-        [lsort -command {apply {{a b} {expr {[order $a] - [order $b]}}}} $above]
-}
-
-proc slot_needs {row units x0 x1} {
-    lassign [nets_of $units] below above
-    set n [expr {[llength $below] + [llength $above]}]
-    expr {[llength [tracks $row $x0 $x1]] >= $n && $x1 - $x0 >= [units_width $units] + 0.4}
-}
 
 set count 0
 
@@ -264,38 +111,6 @@ proc group {row x0 x1 units} {
     }
 }
 
-# Mirror image of a unit list for the other half
-proc mirror {units} {
-    set list {}
-    foreach u [lreverse $units] {
-        lassign $u type w l nf d g s
-        if {$nf % 2} {lappend list [list $type $w $l $nf $s $g $d]} else {lappend list $u}
-    }
-    return $list
-}
-
-proc centre {row units} {
-    set half 0.2
-    while {![slot_needs $row $units [expr {-$half}] $half]} {set half [expr {$half + 0.05}]}
-    group $row [expr {-$half}] $half $units
-    return $half
-}
-
-# A p-half group at x < 0 and its n-half counterpart at x > 0, drawn as
-# mirror images. Groups that mix both halves give the right list as the left
-# one with p and n exchanged, which interdigitates them across the axis.
-proc pair {row at left right} {
-    set right [mirror $right]
-    set x1 [expr {$at + 0.4}]
-    while {!(([llength $left] == 0 || [slot_needs $row [mirror $left] $at $x1])
-             && ([llength $right] == 0 || [slot_needs $row $right $at $x1]))} {
-        set x1 [expr {$x1 + 0.05}]
-    }
-    if {[llength $left]} {group $row [expr {-$x1}] [expr {-$at}] $left}
-    if {[llength $right]} {group $row $at $x1 $right}
-    expr {$x1 + 0.4}
-}
-
 proc height {units} {
     lassign [nets_of $units] below above
     set h 0
@@ -355,33 +170,6 @@ set rows(P2) [list \
     pair {{pmos 3.6 1 1 vcn vbp avdd_on}} {{pmos 3.6 1 1 vcmref vbp avdd_on}} \
     pair {{pmos 1 5 1 vcp vcp avdd_on}} {{pmos 3.6 1 2 cmctl cmctl avdd_on}}]
 
-proc row_height {row} {
-    global rows
-    set h 0
-    foreach item $rows($row) {
-        if {$item in {centre pair}} continue
-        set h [expr {max($h, [height $item])}]
-    }
-    return $h
-}
-
-proc place_row {row} {
-    global rows extent
-    set at 0.2
-    set items $rows($row)
-    set i 0
-    while {$i < [llength $items]} {
-        set kind [lindex $items $i]
-        if {$kind eq "centre"} {
-            set at [expr {[centre $row [lindex $items [incr i]]] + 0.4}]
-        } else {
-            set at [pair $row $at [lindex $items [incr i]] [lindex $items [incr i]]]
-        }
-        incr i
-    }
-    set extent($row) $at
-}
-
 # Vertical plan (um)
 
 set half_width 80
@@ -425,22 +213,6 @@ foreach side {-1 1} {
             rect via3 [expr {$side * $x - 0.1}] [expr {$y - 0.1}] [expr {$side * $x + 0.1}] [expr {$y + 0.1}]
         }
     }
-}
-
-# Guard rings: a substrate tap ring on vss around the NMOS rows and an
-# n-well tap ring on avdd around the PMOS rows
-proc ring {diff cont x y0 y1 width} {
-    set h [expr {$width / 2.0}]
-    foreach {layer e} [list $diff $h m1 0.2] {
-        rect $layer [expr {-$x - $e}] [expr {$y0 - $e}] [expr {$x + $e}] [expr {$y0 + $e}]
-        rect $layer [expr {-$x - $e}] [expr {$y1 - $e}] [expr {$x + $e}] [expr {$y1 + $e}]
-        rect $layer [expr {-$x - $e}] [expr {$y0 - $e}] [expr {-$x + $e}] [expr {$y1 + $e}]
-        rect $layer [expr {$x - $e}] [expr {$y0 - $e}] [expr {$x + $e}] [expr {$y1 + $e}]
-    }
-    rect $cont [expr {-$x + 0.5}] [expr {$y0 - 0.15}] [expr {$x - 0.5}] [expr {$y0 + 0.15}]
-    rect $cont [expr {-$x + 0.5}] [expr {$y1 - 0.15}] [expr {$x - 0.5}] [expr {$y1 + 0.15}]
-    rect $cont [expr {-$x - 0.15}] [expr {$y0 + 0.5}] [expr {-$x + 0.15}] [expr {$y1 - 0.5}]
-    rect $cont [expr {$x - 0.15}] [expr {$y0 + 0.5}] [expr {$x + 0.15}] [expr {$y1 - 0.5}]
 }
 
 ring psd psc $ring_x $vss_y $nring_top 0.6
@@ -556,15 +328,6 @@ set cell_top [expr {$plate_y + $miller_length + 1.2 + 1.0}]
 # Pins
 
 set port_index 0
-proc pin {name layer class use x0 y0 x1 y1} {
-    global port_index
-    rect $layer $x0 $y0 $x1 $y1
-    box [q $x0]um [q $y0]um [q $x1]um [q $y1]um
-    label $name c $layer
-    port make [incr port_index]
-    port class $class
-    port use $use
-}
 
 # The vss label keeps to the strap's lower band, clear of the vias on it
 pin avdd m3 inout power -$half_width 0 $half_width 2.5

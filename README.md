@@ -21,9 +21,10 @@ and the conversion started there is already valid.
            +------+                  +---------------+  run smp xfer sel_a dac_up dac_dn
 ```
 
-The datasheet is `doc/datasheet.rst`. The bit block and its OTA are drawn in Magic
-(`doc/layout.rst`), and every bench simulates their extracted netlist, signoff's own
-extraction with the parallel fingers of each device merged (`make extracted`). The cell ports and the switch plan are in `doc/core.rst`, the plan
+The datasheet is `doc/datasheet.rst`. Every cell of the analog core is drawn in Magic
+(`doc/layout.rst`), and every bench simulates the extracted netlists, signoff's own
+extraction with the parallel fingers of each device merged (`make extracted`). The cell
+ports, the switch plan and the rows of the drawn cells are in `doc/core.rst`, the plan
 review's findings and their tests in `doc/design_review.rst`, the runs at the crossings of the
 specification's ranges in `doc/crossings.rst`, and the design faults met so far in
 `doc/failures.rst`.
@@ -31,72 +32,148 @@ specification's ranges in `doc/crossings.rst`, and the design faults met so far 
 ## Results
 
 Every figure below comes from the last `make check`, run by `.ci/run` on a clean clone of
-commit b9b29aa, in 38.0 minutes and 248 CPU-minutes on 8 cores. The OTA
-and the bit block are simulated as signoff's own extraction (capacitance only) with their
-parallel fingers merged (`make extracted`), and the bias, ladder, comparators, level shifter
-and clock generator as their xschem schematics with estimated wire loads. The model rows come
-from the real-number model in `rtl/adc_model.sv`, whose parameters the `adc_dc` bench takes
-from its own block simulations at each corner. In the same run both drawn cells passed DRC
-and LVS, all four planted faults were caught, and both configurations ended in SIGNOFF PASS.
-What is not met is in `signoff/pending` with its reason.
+commit db39b51, in 47.7 minutes and 329 CPU-minutes on 8 cores. All seven cells are
+simulated as signoff's own extraction (capacitance only) with their parallel fingers merged
+(`make extracted`), and signoff's table reported no row on a schematic. Only the wires between
+cells are still estimated, as `cparasitic` loads in `spice/adc_analog.spice` (PD at the AVDD
+level 30 fF, `vbn` and `vbp` 10 fF each, `ph1` 15 fF, each comparator output 5 fF) and in the
+benches that join cells themselves (`bias_startup`, `ota_ac`, `level_shifter`). The model rows
+come from the real-number model in `rtl/adc_model.sv`, whose parameters the `adc_dc` bench
+takes from its own block simulations at each corner. In the same run all seven cells passed
+DRC and LVS, all four planted faults were caught, and every configuration ended in SIGNOFF
+PASS but `signoff/comparator.toml`, which ended in SIGNOFF OPEN on its pending row. What is
+not met is in `signoff/pending` with its reason. The commit after that run moved the
+procedures that the layout scripts share into three files of their own. The seven GDS files
+that it writes equal those of the run on every layer and in every label (KLayout, shape by
+shape). Beside that it changed only documents, the pending list's reasons, and the
+Makefile's comments and layout dependencies.
 
-| Row | Specification | typical | slow_cold | fast_hot | Bench | Netlist |
+| Row | Specification | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| ota_dc_gain | at least 73 dB | 84.8 dB | 84.7 dB | 83.4 dB | ota_ac |
+| ota_phase_margin | at least 60 deg | 79.9 deg | 79.7 deg | 78.7 deg | ota_ac |
+| cmfb_phase_margin | at least 45 deg | 79.9 deg | 80.1 deg | 79.8 deg | ota_ac |
+| bias_startup | at most 1 us | 0.52 us | 0.65 us | 0.47 us | bias_startup |
+| residue_slope | 2 +/- 0.15 % | 0.039 % | 0.021 % | 0.057 % | bitblock_dc |
+| residue_slope_mismatch | 2 +/- 0.15 %, worst of 10 seeds | 0.082 % | 0.048 % | 0.099 % | bitblock_dc |
+| residue_settling | at most 0.05 % | 0.0001 % | 0.0004 % | 0.012 % | bitblock_settle |
+| convert_typical | at most 2 LSB | 0.34 LSB | | | adc_dc |
+| dc_inputs | at most 2 LSB | 0.34 LSB | 0.34 LSB | 0.71 LSB | adc_dc |
+| ready_time | at most 4.2 us | 3.34 us | 3.34 us | 3.34 us | wakeup |
+| first_conversion | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | wakeup |
+| first_code_time | at most 14.2 us | 13.34 us | 13.34 us | 13.34 us | wakeup |
+| active_power | at most 240 uW | 182.6 uW | | | wakeup |
+| pd_current | at most 1 uA | 0.010 uA | 0.0007 uA | 0.183 uA | pd_current |
+| model_agreement | at most 1 LSB | 0.64 LSB | 0 LSB | 0 LSB | adc_dc, model against the transistors |
+| model_residue_upper | 195.9 to 196.1 mV | 195.98 mV | | | model_residue, model |
+| model_residue_lower | -196.1 to -195.9 mV | -195.98 mV | | | model_residue, model |
+| sndr (stretch) | at least 58 dB | 57.47 dB | 58.15 dB | 57.22 dB | adc_dc, model with noise from .noise |
+| sequencer_bench | 0 failures | 0 | | | sequencer_bench, RTL |
+| sequencer_reset | 0 unknown outputs | 0 | | | sequencer_reset, RTL |
+| flow_violations | 0 | 0 | | | sequencer_flow, routed sequencer |
+| flow_setup_slack | at least 0 ns | 2.07 ns | | | sequencer_flow, routed sequencer |
+| flow_hold_slack | at least 0 ns | 0.08 ns | | | sequencer_flow, routed sequencer |
+
+Each drawn cell has its own configuration with one row on that cell alone, at every corner
+on its extraction. These rows are the project's own (`doc/core.rst`, "Rows of the drawn
+cells"), and the same run gave:
+
+| Configuration | Row | Limit | typical | slow_cold | fast_hot | Verdict |
 |---|---|---|---|---|---|---|
-| ota_dc_gain | at least 73 dB | 84.8 dB | 84.7 dB | 83.4 dB | ota_ac | OTA extracted |
-| ota_phase_margin | at least 60 deg | 79.9 deg | 79.7 deg | 78.7 deg | ota_ac | OTA extracted |
-| cmfb_phase_margin | at least 45 deg | 80.0 deg | 80.1 deg | 79.9 deg | ota_ac | OTA extracted |
-| bias_startup | at most 1 us | 0.48 us | 0.58 us | 0.43 us | bias_startup | schematic |
-| residue_slope | 2 +/- 0.15 % | 0.037 % | 0.049 % | 0.042 % | bitblock_dc | core extracted |
-| residue_slope_mismatch | 2 +/- 0.15 %, worst of 10 seeds | 0.074 % | 0.084 % | 0.077 % | bitblock_dc | core extracted |
-| residue_settling | at most 0.05 % | 0.0004 % | 0.0004 % | 0.012 % | bitblock_settle | core extracted |
-| convert_typical | at most 2 LSB | 0.34 LSB | | | adc_dc | core extracted |
-| dc_inputs | at most 2 LSB | 0.34 LSB | 0.34 LSB | 0.34 LSB | adc_dc | core extracted |
-| ready_time | at most 4.2 us | 3.34 us | 3.34 us | 3.34 us | wakeup | core extracted |
-| first_conversion | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | wakeup | core extracted |
-| first_code_time | at most 14.2 us | 13.34 us | 13.34 us | 13.34 us | wakeup | core extracted |
-| active_power | at most 240 uW | 178.1 uW | | | wakeup | core extracted |
-| pd_current | at most 1 uA | 0.010 uA | 0.0008 uA | 0.183 uA | pd_current | core extracted |
-| model_agreement | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | adc_dc | model against core extracted |
-| model_residue_upper | 195.9 to 196.1 mV | 195.98 mV | | | model_residue | model |
-| model_residue_lower | -196.1 to -195.9 mV | -195.98 mV | | | model_residue | model |
-| sndr (stretch) | at least 58 dB | 57.65 dB | 58.32 dB | 57.15 dB | adc_dc | model, noise from .noise of the core extracted |
-| sequencer_bench | 0 failures | 0 | | | sequencer_bench | RTL |
-| sequencer_reset | 0 unknown outputs | 0 | | | sequencer_reset | RTL |
-| flow_violations | 0 | 0 | | | sequencer_flow | routed sequencer |
-| flow_setup_slack | at least 0 ns | 2.07 ns | | | sequencer_flow | routed sequencer |
-| flow_hold_slack | at least 0 ns | 0.08 ns | | | sequencer_flow | routed sequencer |
+| `signoff/bitblock.toml` | residue_settling, bit block alone | at most 0.05 % | 0.00013 % | 0.00015 % | 0.0121 % | SIGNOFF PASS |
+| `signoff/bias.toml` | bias_alone_startup | at most 1 us | 0.44 us | 0.56 us | 0.39 us | SIGNOFF PASS |
+| `signoff/comparator.toml` | comparator_threshold_error, worst of 10 seeds | at most 20 mV | 19.04 mV | 20.21 mV | 15.41 mV | SIGNOFF OPEN |
+| `signoff/ladder.toml` | ladder_threshold_error | at most 5 mV | 0.43 mV | 1.12 mV | 0.30 mV | SIGNOFF PASS |
+| `signoff/clockgen.toml` | clock_break_before_make | at least 0.01 ns | 2.51 ns | 3.16 ns | 2.28 ns | SIGNOFF PASS |
+| `signoff/level_shifter.toml` | level_shifter_parked, share of AVDD | at least 0.9 | 0.99999 | 0.99999 | 0.99997 | SIGNOFF PASS |
 
-The OTA's power-down cut is now 36 um wide instead of 12 um. The narrow cut dropped 11 mV
-more than the bias cell's and starved every PMOS on `vbp`, which left the OTA outputs 36 to
-75 mV above VCM (Design failures, "OTA outputs above VCM"). At the residue instants the
-outputs now sit at 596.2, 588.4 and 609.7 mV at typical, slow_cold and fast_hot, and the
-comparator thresholds at +/-102.55, +/-112.45 and +/-92.25 mV, against +/-65.45, +/-70.25
-and +/-57.25 mV before. The OTA draws more, and active power at typical went from 157.2 to
-178.1 uW. Its phase margins rose by about 5 degrees. At typical the eight DC inputs convert
-to codes 31, 382, 386, 473, 638, 642, 837 and 993, against 32, 382, 386, 473, 638, 642, 836
-and 992 for an ideal converter, and slow_cold and fast_hot give the same codes.
+The comparator misses its own row by 0.2 mV at slow_cold, in one of ten seeds. About 9 mV
+of that corner's error comes from the OTA's outputs sitting 11.6 mV below the taps' common
+mode, and the rest is mismatch. Three attempts and why the layout moves the threshold are in
+Design failures, "Comparator threshold error".
 
-`model_agreement` now compares the model without sample noise with the transient, which has
-none. The same comparison with the sample noise (seed 1) is printed as
-`model_noise_error_lsb`, 0, 0.838 and 0 LSB at the three corners (Design failures, "Model
-held to a noiseless transient with noise"). `sndr` is a stretch row and gates nothing.
-`residue_settling` is judged twice. `signoff/demica.toml` runs the core inside the analog core,
-and `signoff/bitblock.toml` runs the bit block alone with its bias and switch lines from the
-bench (`doc/layout.rst`), so that only drawn cells are simulated. In the same run the second
-gave 0.00017 %, 0.00005 % and 0.0120 %, and signed off with SIGNOFF PASS. Active power at
-fast_hot was 279.4 uW and at slow_cold 116.2 uW, where the specification sets no limit.
-The model's own typical figures, from `make model_record` with the parameters of that run,
-are an SFDR of 74.03 dB, a worst DNL of 0.33 LSB and a worst INL of 0.39 LSB. In the ten
-typical mismatch samples of `bitblock_dc` the residue at zero input spread over 3.19 mV (one
-sigma), against 1.55 mV in the last check before this change; we have not looked into why.
+The cells' areas as signoff measured them in that run:
 
-`make crossings` ran again on the extracted core, with `adc_dc` at ss, 1.08 V, 70 C and at
-ff, 1.08 V, 70 C, and every judged figure was met (`doc/crossings.rst`). The two review runs
-of the converter with the supplies apart met their rows too (`doc/design_review.rst`, R5).
+| Cell | Area | Instances |
+|---|---|---|
+| bitblock, with the OTA (19,213 um2) inside | 92,499 um2 | 1 |
+| comparator | 3,301 um2 | 2 |
+| ladder | 4,462 um2 | 1 |
+| bias | 1,631 um2 | 1 |
+| clockgen | 10,990 um2 | 1 |
+| level_shifter | 257 um2 | 1 |
+| sum of the instances | 116,442 um2 | |
+
+The cells are not yet placed side by side in one macro, so the sum leaves out the wiring
+between them and the sequencer.
+
+| | |
+|---|---|
+| ![bit block](doc/bitblock_layout.png) | ![OTA](doc/ota_layout.png) |
+| ![comparator](doc/comparator_layout.png) | ![ladder](doc/ladder_layout.png) |
+| ![bias](doc/bias_layout.png) | ![level shifter](doc/level_shifter_layout.png) |
+
+![clock generator](doc/clockgen_layout.png)
+
+Drawing the last five cells moved these figures, each against the whole check of commit
+b9b29aa, where those cells were schematics with estimated wire loads:
+
+- The comparator thresholds at the residue instants are now +/-99.95, +/-101.85 and
+  +/-96.45 mV at typical, slow_cold and fast_hot, against +/-102.55, +/-112.45 and
+  +/-92.25 mV. Most of the change is the comparator's resizing for its own row (stronger
+  tail, larger pairs), which halved how far its threshold follows the common mode. The OTA
+  outputs sat at 594.0, 585.6 and 607.9 mV at those instants.
+- The blank after a rising edge is 13.3, 16.8 and 12.1 ns on the extracted clock generator
+  (`clockgen_gaps`), against 8.6, 10.2 and 8.2 ns on its schematic without wire loads
+  (`signoff sim --schematic` on this commit). The late blank, the equaliser pulse and the
+  strobe grew with it, and every order of `doc/core.rst` still holds.
+- Active power at typical went from 178.1 to 182.6 uW, and at slow_cold and fast_hot from
+  116.2 and 279.4 to 119.7 and 284.9 uW, where the specification sets no limit.
+- The slope error rose at fast_hot from 0.042 to 0.057 % nominal and from 0.077 to 0.099 % in
+  the worst seed, and fell at slow_cold from 0.049 to 0.021 %. The comparators' input devices
+  on the OTA outputs grew fourfold in area, and their strobe kick is part of the residue, but
+  we have not separated the causes.
+- At fast_hot the eight inputs converted to codes 32, 382, 386, 473, 638, 642, 837 and 993,
+  0.71 LSB from the endpoint line at worst, against 0.34 LSB before, and at typical and
+  slow_cold to 31, 382, 386, 473, 638, 642, 837 and 993 as before. At typical the model gave
+  639 for the fifth input, so `model_agreement` is 0.64 LSB against 0 before.
+- `bias_startup` rose from 0.48, 0.58 and 0.43 us to 0.52, 0.65 and 0.47 us, with the
+  extracted bias and the bias wires' 10 fF loads now in that bench.
+
+`model_agreement` compares the model without sample noise with the transient, which has
+none (Design failures, "Model held to a noiseless transient with noise"). `sndr` is a
+stretch row and gates nothing. `residue_settling` is judged twice: `signoff/demica.toml` runs
+the core inside the analog core, and `signoff/bitblock.toml` runs the bit block alone with its
+bias and switch lines from the bench (`doc/layout.rst`). The model's own typical figures, from
+`make model_record` with the parameters of the check of commit b9b29aa, are an SFDR of
+74.03 dB, a worst DNL of 0.33 LSB and a worst INL of 0.39 LSB. `make model_record` was not
+run again on this change. In the ten typical mismatch samples of `bitblock_dc` of that earlier
+check the residue at zero input spread over 3.19 mV (one sigma), against 1.55 mV before the
+OTA's new cut; we have not looked into why.
+
+`make crossings` and `make review` were not run again on this change. Their figures in
+`doc/crossings.rst` and `doc/design_review.rst` are from the core extracted with the other
+cells as schematics.
 
 ## Sign-off time
 
-The last whole `.ci/run`, on a clean clone of commit b9b29aa with `../shared` beside it and
+The last whole `.ci/run`, on a clean clone of commit db39b51 with `../shared` beside it and
+nothing else running, was green in 47.7 minutes with 329 CPU-minutes of user time on 8
+cores (from `time`). The runs of `signoff/demica.toml` took 41.0 minutes and its faults 6.1
+minutes after them. The six configurations of the drawn cells ran one after another beside
+it and were done 31 minutes after the start, so they set none of the wall time. Their spec
+runs took 380 s (bit block), 668 s (clock generator, three runs of about 110 CPU-seconds
+each alone), 623 s (comparator, 30 runs), 57 s (bias), 37 s (ladder) and 29 s (level
+shifter), and KLayout's DRC 26 to 277 s a cell, all on one worker beside the eight of
+`signoff/demica.toml`. The same decks of `signoff/demica.toml` took 9.4 minutes longer than
+in the run of commit b9b29aa. Drawing added the extracted wiring of 290 clock-generator
+devices and both comparators to every deck that holds the analog core, and the cells'
+own runs shared the machine. One `adc_dc` run at typical on the drawn cells, run with
+`signoff sim` before commit 761a0ef while three other jobs shared the machine, took 36.9
+CPU-minutes against 26.4 on commit a870987 on a lightly loaded one. We have not separated
+the two causes.
+
+The run before, on commit b9b29aa with `../shared` beside it and
 nothing else running, was green in 38.0 minutes with 248 CPU-minutes of user time on 8
 cores (from `time`). Both configurations ended in SIGNOFF PASS and all four faults were
 caught. The runs of `signoff/demica.toml` took 31.6 minutes and its faults 6.1 minutes
@@ -106,8 +183,8 @@ since decks that had not changed took 30 to 50 % longer: the conversion decks of
 seconds against 960 to 997, and the settling runs of `signoff/bitblock.toml` 469 seconds
 against 326. The run on a clean clone of commit a870987 took 38.0
 minutes and 249 CPU-minutes, with the runs of `signoff/demica.toml` in 30.7 minutes and the
-faults in 7.1. All three miss the specification's 30 minutes and the 200 CPU-minutes that the
-four cells drawn next need, so `ci_time` stays in `signoff/pending`. The first whole run of
+faults in 7.1. All of them miss the specification's 30 minutes and the 200 CPU-minutes, so
+`ci_time` stays in `signoff/pending`. The first whole run of
 this work, on commit 0339307, took 52.4 minutes and 315 CPU-minutes.
 
 `signoff run` starts the runs in the order of the locked rows, longest first: the three
@@ -265,8 +342,8 @@ and the other way round, to the same codes as at typical, 0.343 LSB from the end
 at worst (`adc_dc_avdd_high` and `adc_dc_dvdd_high` of `make review`, core extracted).
 
 No phase stores the OTA offset, so it appears at the input. In the typical `bitblock_dc`
-mismatch run of the last `make check` the residue at zero input spread over 3.19 mV (one
-sigma, 10 seeds).
+mismatch run of the last `make check` the residue at zero input (`residue_zero_mv`) spread
+over 2.54 mV (sample standard deviation, 10 seeds).
 
 ## Running
 
@@ -280,15 +357,16 @@ command, which judges every row against the specification. The last line of
 
 | Command | What it does |
 |---|---|
-| `make` | netlists from the xschem cells, the sequencer for d_cosim, the drawn core, and the eight DC inputs at typical |
-| `make check` | the test command: build, the project's own tests, `signoff run` on `signoff/demica.toml` and `signoff/bitblock.toml` side by side, then the pending list |
+| `make` | netlists from the xschem cells, the sequencer for d_cosim, the drawn cells, and the eight DC inputs at typical |
+| `make check` | the test command: build, the project's own tests, `signoff run` on `signoff/demica.toml` beside the drawn cells' own configurations (`signoff/bitblock.toml` first, then comparator, ladder, bias, clock generator and level shifter), then the pending list |
 | `make test` | the tests of the Tcl measurement scripts alone |
-| `make layout` | the drawn core, `build/layout/ota.gds` and `build/layout/bitblock.gds` |
-| `make extracted` | signoff's extraction of the drawn core with parallel fingers merged, `build/merged/ota.spice` and `build/merged/bitblock.spice`, which both configurations simulate |
+| `make layout` | every drawn cell, `build/layout/CELL.gds` |
+| `make extracted` | signoff's extraction of every drawn cell with parallel fingers merged, `build/merged/CELL.spice`, which every configuration simulates |
 | `make plots` | the layout pictures in `doc/` |
 | `make datasheet` | the datasheet's OTA loop, wake-up and residue pictures, from typical runs outside sign-off |
 | `make lines` | the switch lines of the bit block's own settling bench, from `scripts/switch_lines.tcl` |
 | `make crossings`, `make review` | benches outside sign-off at the crossings of the ranges and for the plan review; `REVIEW_JOBS` names single review jobs |
 
-The last whole `make check` took 38.0 minutes and 248 CPU-minutes on 8 cores (commit
-b9b29aa). The one on commit a870987 took 38.0 minutes and 249 CPU-minutes.
+The last whole `make check` took 47.7 minutes and 329 CPU-minutes on 8 cores (commit
+db39b51). The one on commit b9b29aa, before the last five cells were drawn, took 38.0 minutes
+and 248 CPU-minutes.
