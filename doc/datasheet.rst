@@ -144,7 +144,9 @@ AVDD current in power-down            0.0007 uA 0.010 uA  0.183 uA  1 uA max    
 DVDD current in power-down            0.97 uA   1.14 uA   1.68 uA                last check, pd_current, extracted
 ===================================== ========= ========= ========= ============ ===================================
 
-The power-down figures include the level shifter. The AVDD figure at
+The power-down figures include the level shifter. The DVDD figure at fast_hot
+was 1.04 uA with every cell as its schematic (``signoff sim`` on commit 1c80b7f),
+and the cause of the rise on the drawn cells is not traced yet. The AVDD figure at
 fast_hot is higher than the 0.152 uA from before it, because the gate leakage
 of the PD pull-downs now comes from AVDD.
 

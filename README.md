@@ -341,6 +341,11 @@ converter also converted its eight inputs at ff and 70 C, AVDD at 1.32 V and DVD
 and the other way round, to the same codes as at typical, 0.343 LSB from the endpoint line
 at worst (`adc_dc_avdd_high` and `adc_dc_dvdd_high` of `make review`, core extracted).
 
+The DVDD current in power-down, which no row limits, rose with the drawn cells. In the last
+check it was 1.14, 0.97 and 1.68 uA at typical, slow_cold and fast_hot, and `pd_current` at
+fast_hot gave 1.68 uA on the extracted cells against 1.04 uA with every cell as its schematic
+(`signoff sim`, commit 1c80b7f). We have not traced where the difference flows.
+
 No phase stores the OTA offset, so it appears at the input. In the typical `bitblock_dc`
 mismatch run of the last `make check` the residue at zero input (`residue_zero_mv`) spread
 over 2.54 mV (sample standard deviation, 10 seeds).
