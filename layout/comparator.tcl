@@ -45,14 +45,7 @@ proc order {net} {
 set extent(N1) 0
 set extent(P2) 0
 
-# Devices
-#
-# A unit is {type w l nf drain gate source}, with w per finger. Stripes with
-# even index carry the drain. The generator's gate contacts are kept on top
-# only, so the source and drain stripes can be carried down in Metal2 to the
-# buses below the device. Gate contacts get no via from the generator: its
-# Metal2 pad sits too close to the stripes of a 0.5 um wide device, so the
-# gate's Metal1 is carried up first and meets Metal2 above.
+# Devices, in units as layout/rows.tcl describes them
 
 set count 0
 

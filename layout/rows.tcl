@@ -1,6 +1,13 @@
 # The OTA's rows and routing channel, shared by the OTA and the comparator. Each script
 # sets the globals that these read (rows, bases, trunks, supply straps) and its own order,
 # group and height.
+#
+# A unit is {type w l nf drain gate source}, with w per finger. Stripes with
+# even index carry the drain. The generator's gate contacts are kept on top
+# only, so the source and drain stripes can be carried down in Metal2 to the
+# buses below the device. Gate contacts get no via from the generator: its
+# Metal2 pad sits too close to the stripes of a 0.5 um wide device, so the
+# gate's Metal1 is carried up first and meets Metal2 above.
 
 # Net drop: a Metal4 vertical from a point on a Metal3 bus to the net's trunk
 # or supply strap

@@ -48,31 +48,31 @@ that it writes equal those of the run on every layer and in every label (KLayout
 shape). Beside that it changed only documents, the pending list's reasons, and the
 Makefile's comments and layout dependencies.
 
-| Row | Specification | typical | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| ota_dc_gain | at least 73 dB | 84.8 dB | 84.7 dB | 83.4 dB | ota_ac |
-| ota_phase_margin | at least 60 deg | 79.9 deg | 79.7 deg | 78.7 deg | ota_ac |
-| cmfb_phase_margin | at least 45 deg | 79.9 deg | 80.1 deg | 79.8 deg | ota_ac |
-| bias_startup | at most 1 us | 0.52 us | 0.65 us | 0.47 us | bias_startup |
-| residue_slope | 2 +/- 0.15 % | 0.039 % | 0.021 % | 0.057 % | bitblock_dc |
-| residue_slope_mismatch | 2 +/- 0.15 %, worst of 10 seeds | 0.082 % | 0.048 % | 0.099 % | bitblock_dc |
-| residue_settling | at most 0.05 % | 0.0001 % | 0.0004 % | 0.012 % | bitblock_settle |
-| convert_typical | at most 2 LSB | 0.34 LSB | | | adc_dc |
-| dc_inputs | at most 2 LSB | 0.34 LSB | 0.34 LSB | 0.71 LSB | adc_dc |
-| ready_time | at most 4.2 us | 3.34 us | 3.34 us | 3.34 us | wakeup |
-| first_conversion | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | wakeup |
-| first_code_time | at most 14.2 us | 13.34 us | 13.34 us | 13.34 us | wakeup |
-| active_power | at most 240 uW | 182.6 uW | | | wakeup |
-| pd_current | at most 1 uA | 0.010 uA | 0.0007 uA | 0.183 uA | pd_current |
-| model_agreement | at most 1 LSB | 0.64 LSB | 0 LSB | 0 LSB | adc_dc, model against the transistors |
-| model_residue_upper | 195.9 to 196.1 mV | 195.98 mV | | | model_residue, model |
-| model_residue_lower | -196.1 to -195.9 mV | -195.98 mV | | | model_residue, model |
-| sndr (stretch) | at least 58 dB | 57.47 dB | 58.15 dB | 57.22 dB | adc_dc, model with noise from .noise |
-| sequencer_bench | 0 failures | 0 | | | sequencer_bench, RTL |
-| sequencer_reset | 0 unknown outputs | 0 | | | sequencer_reset, RTL |
-| flow_violations | 0 | 0 | | | sequencer_flow, routed sequencer |
-| flow_setup_slack | at least 0 ns | 2.07 ns | | | sequencer_flow, routed sequencer |
-| flow_hold_slack | at least 0 ns | 0.08 ns | | | sequencer_flow, routed sequencer |
+| Row | Specification | typical | slow_cold | fast_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| ota_dc_gain | at least 73 dB | 84.8 dB | 84.7 dB | 83.4 dB | ota_ac | extracted |
+| ota_phase_margin | at least 60 deg | 79.9 deg | 79.7 deg | 78.7 deg | ota_ac | extracted |
+| cmfb_phase_margin | at least 45 deg | 79.9 deg | 80.1 deg | 79.8 deg | ota_ac | extracted |
+| bias_startup | at most 1 us | 0.52 us | 0.65 us | 0.47 us | bias_startup | extracted |
+| residue_slope | 2 +/- 0.15 % | 0.039 % | 0.021 % | 0.057 % | bitblock_dc | extracted |
+| residue_slope_mismatch | 2 +/- 0.15 %, worst of 10 seeds | 0.082 % | 0.048 % | 0.099 % | bitblock_dc | extracted |
+| residue_settling | at most 0.05 % | 0.0001 % | 0.0004 % | 0.012 % | bitblock_settle | extracted |
+| convert_typical | at most 2 LSB | 0.34 LSB | | | adc_dc | extracted |
+| dc_inputs | at most 2 LSB | 0.34 LSB | 0.34 LSB | 0.71 LSB | adc_dc | extracted |
+| ready_time | at most 4.2 us | 3.34 us | 3.34 us | 3.34 us | wakeup | extracted |
+| first_conversion | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | wakeup | extracted |
+| first_code_time | at most 14.2 us | 13.34 us | 13.34 us | 13.34 us | wakeup | extracted |
+| active_power | at most 240 uW | 182.6 uW | | | wakeup | extracted |
+| pd_current | at most 1 uA | 0.010 uA | 0.0007 uA | 0.183 uA | pd_current | extracted |
+| model_agreement | at most 1 LSB | 0.64 LSB | 0 LSB | 0 LSB | adc_dc | model against the extracted cells |
+| model_residue_upper | 195.9 to 196.1 mV | 195.98 mV | | | model_residue | model |
+| model_residue_lower | -196.1 to -195.9 mV | -195.98 mV | | | model_residue | model |
+| sndr (stretch) | at least 58 dB | 57.47 dB | 58.15 dB | 57.22 dB | adc_dc | model, noise from .noise of the extracted core |
+| sequencer_bench | 0 failures | 0 | | | sequencer_bench | RTL |
+| sequencer_reset | 0 unknown outputs | 0 | | | sequencer_reset | RTL |
+| flow_violations | 0 | 0 | | | sequencer_flow | routed sequencer |
+| flow_setup_slack | at least 0 ns | 2.07 ns | | | sequencer_flow | routed sequencer |
+| flow_hold_slack | at least 0 ns | 0.08 ns | | | sequencer_flow | routed sequencer |
 
 Each drawn cell has its own configuration with one row on that cell alone, at every corner
 on its extraction. These rows are the project's own (`doc/core.rst`, "Rows of the drawn
