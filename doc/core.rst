@@ -105,10 +105,13 @@ by 0.5 um, so that the NMOS overcome the loads at ss and 0 C with DVDD at
 
 Without DVDD both NMOS are off. A keeper NMOS of 0.3 by 1 um, gated by the
 side that is high in power-down, then pulls the other side low, so the
-pair comes up with ``pd_avdd`` high and the analog cells stay in
-power-down. Without AVDD the analog cells have no supply and the DVDD
-inverter draws only leakage. Since the host holds PD high while either
-supply ramps, the core stays in power-down whichever supply comes first.
+pair comes up with ``pd_avdd`` high and the bias stays cut. Without AVDD
+the analog cells have no supply and the DVDD inverter draws only leakage.
+With AVDD up and DVDD down, though, the clock generator drives no line, so
+the PMOS of every bit-block switch conducts and VREFP, VREFN, VCM, VINP and
+VINN draw current into the plate pull-downs until DVDD is up. Bring DVDD up
+no later than AVDD, or leave the references and inputs undriven until it
+is.
 
 The ``level_shifter`` bench loads the shifter with the first PD inverters
 of the analog cells and the bit block's PD pull-downs, ramps the supplies

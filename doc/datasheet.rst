@@ -42,8 +42,8 @@ AVDD       supply    analog supply, 1.08 to 1.32 V
 DVDD       supply    sequencer and switch drivers, 1.08 to 1.32 V
 VSS        supply    ground
 VINP, VINN input     0.8 V peak-to-peak differential full scale around 0.6 V
-VREFP      input     0.8 V
-VREFN      input     0.4 V
+VREFP      input     0.8 V, sources the ladder's DC current while PD is low
+VREFN      input     0.4 V, sinks the same current
 VCM        input     0.6 V
 CLK        input     1.2 MHz bit clock
 PD         input     high in power-down, and the sequencer's only reset
@@ -51,6 +51,9 @@ CODE[9:0]  output    offset binary, valid while DONE is high
 DONE       output    high for one clock when a code is out
 READY      output    rises on the fifth rising CLK edge after PD falls
 ========== ========= =========================================================
+
+The ladder's current is about 10 uA by its design, 0.4 V across eight rppd
+units of about 5 kOhm each.
 
 Operation
 ---------
@@ -101,15 +104,20 @@ PD's fall by 2.1, 3.0 and 1.6 ns at typical, slow_cold and fast_hot (``level_shi
 in the last check, extracted). With the supplies apart at ff and 70 C the converter gave
 the same eight codes as at typical (R5 runs of ``make review`` on commit b126096, core
 extracted, the other cells schematics).
+With AVDD up and DVDD down, the clock generator drives no line, so the PMOS of
+every bit-block switch conducts and VREFP, VREFN, VCM, VINP and VINN draw
+current into the plate pull-downs until DVDD is up. Bring DVDD up no later than
+AVDD, or leave the references and inputs undriven until it is.
 
 Transfer function
 -----------------
 
 The code is offset binary. With the ten digits D1 to D10 taken MSB first,
 S = D1 2^9 + D2 2^8 + ... + D10 and CODE = (S + 1024) / 2 rounded down, which
-always lies in 0 to 1023. One LSB is 0.8 V / 1024 = 0.78125 mV, and an ideal
-converter gives CODE = floor(512.5 + 1280 Vin) for a differential input Vin in
-volts, so -0.375 V gives 32 and +0.375 V gives 992.
+always lies in 0 to 1023. One LSB is 0.8 V / 1024 = 0.78125 mV. With an ideal
+core S is the integer nearest to 2560 Vin for a differential input Vin in
+volts, so CODE = floor(512.25 + 1280 Vin) and code k starts at
+Vin = (k - 512.25)/1280 V. Thus -0.375 V gives 32 and +0.375 V gives 992.
 
 No phase stores the OTA offset, so the converter digitises the input plus
 about 3.3 times the OTA offset. The residue at zero input spread over 2.54 mV
@@ -143,6 +151,11 @@ Active power                          119.7 uW  182.6 uW  284.9 uW  240 uW typ  
 AVDD current in power-down            0.0007 uA 0.010 uA  0.183 uA  1 uA max     last check, pd_current, extracted
 DVDD current in power-down            0.97 uA   1.14 uA   1.68 uA                last check, pd_current, extracted
 ===================================== ========= ========= ========= ============ ===================================
+
+Every figure on this page is with ideal sources on VREFP, VREFN and VCM. A
+source impedance R on VREFP and VREFN shortens the sub-DAC step by 2 R times
+the ladder's current, and the full scale in proportion, and sources of at most
+100 Ohm each keep every specified row.
 
 The power-down figures include the level shifter. The DVDD figure at fast_hot
 was 1.04 uA with every cell as its schematic (``signoff sim`` on commit 1c80b7f),

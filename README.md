@@ -340,6 +340,10 @@ gate leakage of the PD pull-downs, which now comes from AVDD through the shifter
 converter also converted its eight inputs at ff and 70 C, AVDD at 1.32 V and DVDD at 1.08 V
 and the other way round, to the same codes as at typical, 0.343 LSB from the endpoint line
 at worst (`adc_dc_avdd_high` and `adc_dc_dvdd_high` of `make review`, core extracted).
+With AVDD up and DVDD down, the clock generator drives no line, so the PMOS of every
+bit-block switch conducts and VREFP, VREFN, VCM, VINP and VINN draw current into the plate
+pull-downs until DVDD is up. Bring DVDD up no later than AVDD, or leave the references and
+inputs undriven until it is.
 
 The DVDD current in power-down, which no row limits, rose with the drawn cells. In the last
 check it was 1.14, 0.97 and 1.68 uA at typical, slow_cold and fast_hot, and `pd_current` at
