@@ -328,8 +328,7 @@ proc converter::print {name value} {
     puts "$name = $value"
 }
 
-# Code of an ideal core under the same digit correction. S is the integer nearest to
-# 2560 Vin, and halving it rounds down, so transitions sit at (k - 512.25)/1280 V.
+# Code of an ideal core, where S is the integer nearest to 2560 Vin and halving rounds down
 proc converter::ideal_code {vin} {
     set code [expr {int(floor(512.25 + 1280.0 * $vin))}]
     return [expr {min(max($code, 0), 1023)}]
