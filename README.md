@@ -31,8 +31,9 @@ specification's ranges in `doc/crossings.rst`, and the design faults met so far 
 
 ## Results
 
-Every figure below comes from the last `make check`, run by `.ci/run` on a clean clone of
-commit db39b51, in 47.7 minutes and 329 CPU-minutes on 8 cores. All seven cells are
+Every figure below comes from the whole `make check` run by `.ci/run` on a clean clone of
+commit db39b51. The last whole check, on commit 530dedf, gave every figure of both tables
+and every area again to the digits shown (its time is under Sign-off time). All seven cells are
 simulated as signoff's own extraction (capacitance only) with their parallel fingers merged
 (`make extracted`), and signoff's table reported no row on a schematic. Only the wires between
 cells are still estimated, as `cparasitic` loads in `spice/adc_analog.spice` (PD at the AVDD
@@ -157,11 +158,20 @@ cells as schematics.
 
 ## Sign-off time
 
-The last whole `.ci/run`, on a clean clone of commit db39b51 with `../shared` beside it and
-nothing else running, was green in 47.7 minutes with 329 CPU-minutes of user time on 8
-cores (from `time`). The runs of `signoff/demica.toml` took 41.0 minutes and its faults 6.1
-minutes after them. The six configurations of the drawn cells ran one after another beside
-it and were done 31 minutes after the start, so they set none of the wall time. Their spec
+The last whole `.ci/run`, on a clean clone of commit 530dedf with `../shared` beside it and
+nothing else running, was green in 39.2 minutes with 269 CPU-minutes of user time on 8
+cores (from `time`). The runs of `signoff/demica.toml` took 33.6 minutes and its faults 5.3
+minutes after them, and the configurations of the drawn cells ended 24 minutes after the
+start. The run before it, on commit 863b33f, whose decks and netlists are the same, took
+50.3 minutes and 345 CPU-minutes, with 42.9 and 6.8 minutes for the runs and faults of
+`signoff/demica.toml`. Only a comment differs between the two commits, so the machine's
+speed alone moved the whole check by over a quarter.
+
+The run on a clean clone of commit db39b51, with nothing else running, was green in 47.7
+minutes with 329 CPU-minutes of user time on 8 cores (from `time`). The runs of
+`signoff/demica.toml` took 41.0 minutes and its faults 6.1 minutes after them. The six
+configurations of the drawn cells ran one after another beside it and were done 31 minutes
+after the start, so they set none of the wall time. Their spec
 runs took 380 s (bit block), 668 s (clock generator, three runs of about 110 CPU-seconds
 each alone), 623 s (comparator, 30 runs), 57 s (bias), 37 s (ladder) and 29 s (level
 shifter), and KLayout's DRC 26 to 277 s a cell, all on one worker beside the eight of
@@ -376,6 +386,6 @@ command, which judges every row against the specification. The last line of
 | `make lines` | the switch lines of the bit block's own settling bench, from `scripts/switch_lines.tcl` |
 | `make crossings`, `make review` | benches outside sign-off at the crossings of the ranges and for the plan review; `REVIEW_JOBS` names single review jobs |
 
-The last whole `make check` took 47.7 minutes and 329 CPU-minutes on 8 cores (commit
-db39b51). The one on commit b9b29aa, before the last five cells were drawn, took 38.0 minutes
+The last whole `make check` took 39.2 minutes and 269 CPU-minutes on 8 cores (commit
+530dedf). The one on commit b9b29aa, before the last five cells were drawn, took 38.0 minutes
 and 248 CPU-minutes.
